@@ -15,7 +15,7 @@ WAKE_CORNER := tt_27C_1v26
 WAKE_LOAD   := 5m
 WAKE_RUN    := $(BUILD)/signoff/larldo.sim.wake/spec/wake/$(WAKE_CORNER)_iload_$(WAKE_LOAD)
 
-.PHONY: all rtl venv test test-python test-rtl wake signoff clean
+.PHONY: all rtl layout venv test test-python test-rtl wake signoff clean
 
 all: rtl
 
@@ -37,6 +37,16 @@ rtl: $(COSIM)
 $(COSIM): $(SAR_RTL) rtl/larldo_sar_cosim.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s larldo_sar_cosim -o $@ $^
+
+# ----------------------------------------------------------------------------
+# Drawn blocks, one Magic script each
+# ----------------------------------------------------------------------------
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/ldo_*.tcl)))
+
+layout: $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/%.gds: layout/%.tcl layout/build.sh
+	layout/build.sh $* $@
 
 # ----------------------------------------------------------------------------
 # Tests
