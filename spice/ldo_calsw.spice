@@ -13,7 +13,7 @@ XM4   SOFTB  SOFT  VIN  VIN  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 
 * INN select
 XM5   INN   HOLDB  VREF VIN  sg13_lv_pmos  w=2u    l=0.13u  ng=1    $ VREF to INN in calibration, 2 kOhm on
-XM6   INN   CAL    TAP  VIN  sg13_lv_pmos  w=2u    l=0.13u  ng=1    $ TAP to INN in run, noise under 3 nV
+XM6   INN   CAL    TAP  VIN  sg13_lv_pmos  w=20u   l=0.13u  ng=4    $ TAP to INN in run, noise under 3 nV
 
 * wire loads
 XC1   INN   VSS   cparasitic  c=10f
