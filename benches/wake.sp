@@ -24,6 +24,6 @@ tran 2n 20u
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(vout) v(xdut.gate) v(ready) v(cal) v(en) v(t4) v(t3) v(t2) v(t1) v(t0)
-meas tran gate_end_mv avg v(xdut.gate) from=19u to=20u
+meas tran gate_end_v avg v(xdut.gate) from=19u to=20u
 .endc
 .end

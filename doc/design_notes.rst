@@ -120,6 +120,103 @@ which changes the architecture and needs its own review. Until then
 step_ring and ring_decay stand in signoff/pending with their worst
 figures.
 
+1.5 Loop broken on the GATE wire
+--------------------------------
+
+The loop bench first broke the loop at SENSE, which leaves the Miller
+loop (VOUT, Cc, A, the mirror, GATE and the pass device) closed, so it
+could not see the pair of poles that rang. loop.sp now places its Tian
+probe on the GATE wire between ldo_ea and ldo_pass, which every loop
+passes through. There, ff_m40C_1v32 at 5 mA gave 1.6 degrees and 0.46 dB
+with the sizes of 1.4. The attempts below were run on scratch copies of
+spice/ with the loop bench at ff_m40C_1v32 and 5 mA, the worst case. Each
+row adds to the one it names.
+
+.. table:: Attempts on the GATE-wire break, ff_m40C_1v32, 5 mA, schematic
+
+   ====  ===========================================================  ========  =======
+   Run   Change                                                       PM (deg)  GM (dB)
+   ====  ===========================================================  ========  =======
+   v1    50 Ohm behind the decap, RZ 4.6 kOhm                         33.1      8.3
+   v2    v1, Rc 0.6 to 0.4 kOhm                                       41.3      9.4
+   v3    v1, M7 and M8 at l=0.35u                                     37.5      9.7
+   v4    v2 and v3                                                    45.8      10.5
+   v5    v4, Rc 0.28 kOhm                                             50.8      11.1
+   v6    v4, M7 and M8 at l=0.25u                                     48.6      11.3
+   v7    v4, M5 and M6 at 26/0.13 um                                  59.3      14.4
+   v8    v7, Rc 0.28 kOhm                                             63.1      14.9
+   v9    v8, M7 and M8 at l=0.25u                                     65.9      15.9
+   v10   v8, five times the area of M1 to M4, wider INN switch        66.3      15.8
+   v11   v10, CZ 3.75 to 5 pF                                         not read  not read
+   v12   v10, CZ 7.5 pF                                               66.3      15.8
+   ====  ===========================================================  ========  =======
+
+v10 held the Miller loop, but at 0.1 mA the larger input pair put a phase
+dip to -181 degrees between 6 and 10 MHz, so the loop was only
+conditionally stable (gain margin read as -42.9 dB). A larger CZ moves the
+GATE zero down and lifts that dip: 5 pF gave 27.4 dB and 56.8 degrees
+at 0.1 mA, and 7.5 pF
+(v12) keeps every corner above 27 dB at 0.1 mA. CB was moved from VIN to
+VSS in the same runs, for PSRR (doc/design_review.rst, R16). The
+resistor behind each decap unit is an rppd of about 50 Ohm for the whole
+20 pF. v12 is the committed circuit of this section.
+
+1.6 Ring of the 10% steps at ss, -40 C
+--------------------------------------
+
+With v12 the step_small bench gave a ring ratio of 0.268 at ss_m40C_1v20
+and 0.1 mA, against 0.25, and 0.15 to 0.20 at the other corners. At light
+load RZ sets how far the load pole is split from the outer crossover, so
+RZ was raised.
+
+.. table:: RZ against the 10% steps at 0.1 mA, schematic
+
+   ==========  ====================  ====================  ======================
+   RZ          ring, ss_m40C_1v20    ring, ff_m40C_1v32    loop, 0.1 mA, ss / ff
+   ==========  ====================  ====================  ======================
+   4.6 kOhm    0.268                 0.195                 49.7 / 58.2 deg
+   6.0 kOhm    0.202                 0.142                 49.4 / 56.8 deg
+   7.5 kOhm    0.178                 not run               47.4 / 54.6 deg
+   ==========  ====================  ====================  ======================
+
+RZ of about 6 kOhm (rppd, l=22.8u) is committed. 7.5 kOhm damps more but
+takes 2 degrees from the weakest phase margin, which the extracted core
+still has to hold.
+
+1.7 Ring on the release of the large step
+-----------------------------------------
+
+With RZ at 6 kOhm every 10% step is met (worst 0.202 at ss_m40C_1v20,
+0.1 mA), and the load rise of the large step gives 0.08 to 0.14. The
+release from 5 to 0.1 mA in 20 ns still rings: 0.24 at ff_105C_1v32,
+0.34 to 0.35 at tt_27C_1v26, ss_105C_1v20 and ff_m40C_1v32, and 0.69 at
+ss_m40C_1v20. A rerun of that corner with GATE, NZ, A, B and D7 saved
+shows a large-signal recovery, not the small-signal loop. VOUT rises by
+60 mV, GATE is driven from 369 mV past its final 658 mV to 812 mV, and
+the pass device is cut off for about 20 ns while VOUT falls at the load
+and divider current (about 6 mV/ns) to 968 mV. The ring that follows has
+a period of about 22 ns, near the outer crossover at 0.1 mA, with the
+pass device in weak inversion at its troughs.
+
+Three changes were tried on scratch copies at ss_m40C_1v20, with the step
+bench.
+
+.. table:: Attempts on the release ring, ss_m40C_1v20, schematic
+
+   ==================================  ===========  ==========
+   Change                              ring ratio   overshoot
+   ==================================  ===========  ==========
+   committed circuit (RZ 6 kOhm)       0.693        60.1 mV
+   RZ 7.5 kOhm                         0.657        55.6 mV
+   divider 10 kOhm (100 uA bleed)      0.601        57.1 mV
+   CZ 7.5 to 5 pF                      0.759        57.1 mV
+   ==================================  ===========  ==========
+
+None comes near 0.25. The release is set by how far the pass device is
+cut off and how fast GATE returns, which a faster load-step path would
+address (a transient boost, outside this design). step_ring stays in
+signoff/pending with its worst figure.
+
 2 Calibration
 =============
 

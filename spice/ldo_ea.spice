@@ -34,7 +34,7 @@ XCB   B     VSS   cap_cmim  w=50u  l=50u                            $ to VSS, so
 * GATE damping
 * The Miller loop encloses the GATE and VOUT poles. RZ and CZ make GATE
 * resistive above 15 MHz, so that only VOUT integrates inside that loop.
-XRZ   GATE  NZ    VSS  rppd  w=1u    l=17.4u b=0                    $ 4.6 kOhm
+XRZ   GATE  NZ    VSS  rppd  w=1u    l=22.8u b=0                    $ about 6 kOhm
 XCZ   VIN   NZ    cap_cmim  w=70.7u l=70.7u                         $ 7.5 pF, keeps 0.1 mA phase above -180
 
 * wire loads
