@@ -15,7 +15,7 @@ WAKE_CORNER := tt_27C_1v26
 WAKE_LOAD   := 5m
 WAKE_RUN    := $(BUILD)/signoff/larldo.sim.wake/spec/wake/$(WAKE_CORNER)_iload_$(WAKE_LOAD)
 
-.PHONY: all rtl layout venv test test-python test-rtl wake signoff clean
+.PHONY: all rtl layout layout-rules venv test test-python test-rtl wake signoff clean
 
 all: rtl
 
@@ -47,6 +47,14 @@ layout: $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 
 $(BUILD)/gds/%.gds: layout/%.tcl layout/build.sh
 	layout/build.sh $* $@
+
+# LU.b and wide-line spacing, measured apart from the kit's deck
+layout-rules: layout venv
+ifeq ($(strip $(LAYOUT_CELLS)),)
+	@echo "layout-rules: no cell is drawn, nothing to measure"
+else
+	$(VENV)/bin/python layout/rules.py $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
+endif
 
 # ----------------------------------------------------------------------------
 # Tests
