@@ -1,49 +1,79 @@
 #!/usr/bin/env python3
 # ============================================================================
-# rules.py  -  latch-up reach and wide-line spacing on drawn GDS
+# rules.py  -  LU.b and wide-line spacing on drawn GDS
 # ============================================================================
 
 import argparse
 import math
+import os
+import re
 import sys
+import xml.etree.ElementTree as xml
 from pathlib import Path
 
 import klayout.db as db
 
 # ----------------------------------------------------------------------------
-# Kit layers (GDS layer, datatype)
+# Rules, lengths in um
 # ----------------------------------------------------------------------------
-ACTIV       = (1, 0)
-NSD_BLOCK   = (7, 21)
-PSD         = (14, 0)
-IND         = (27, 0)
-NWELL       = (31, 0)
-PWELL_BLOCK = (46, 21)
+LAYER_MAP = Path("ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
-# ----------------------------------------------------------------------------
-# Rule values in um
-# ----------------------------------------------------------------------------
 TIE_REACH     = 20.0
 CIRCLE_POINTS = 256
+SEARCH_FACTOR = 2.0
 
-# layer name, GDS layer, wider than, run above, least space
+# rule, layer, wider than, run above, least space
 WIDE_RULES = (
-    ("Metal1",    (8, 0),    0.30,  1.0, 0.22),
-    ("Metal1",    (8, 0),   10.0,  10.0, 0.60),
-    ("Metal2",    (10, 0),   0.39,  1.0, 0.24),
-    ("Metal2",    (10, 0),  10.0,  10.0, 0.60),
-    ("Metal3",    (30, 0),   0.39,  1.0, 0.24),
-    ("Metal3",    (30, 0),  10.0,  10.0, 0.60),
-    ("Metal4",    (50, 0),   0.39,  1.0, 0.24),
-    ("Metal4",    (50, 0),  10.0,  10.0, 0.60),
-    ("Metal5",    (67, 0),   0.39,  1.0, 0.24),
-    ("Metal5",    (67, 0),  10.0,  10.0, 0.60),
-    ("TopMetal2", (134, 0),   5.0,  50.0, 5.00),
+    ("M1.e",   "Metal1",     0.30,   1.0,  0.22),
+    ("M1.f",   "Metal1",    10.0,   10.0,  0.60),
+    ("M2.e",   "Metal2",     0.39,   1.0,  0.24),
+    ("M2.f",   "Metal2",    10.0,   10.0,  0.60),
+    ("M3.e",   "Metal3",     0.39,   1.0,  0.24),
+    ("M3.f",   "Metal3",    10.0,   10.0,  0.60),
+    ("M4.e",   "Metal4",     0.39,   1.0,  0.24),
+    ("M4.f",   "Metal4",    10.0,   10.0,  0.60),
+    ("M5.e",   "Metal5",     0.39,   1.0,  0.24),
+    ("M5.f",   "Metal5",    10.0,   10.0,  0.60),
+    ("TM2.bR", "TopMetal2",  5.0,   50.0,  5.00),
 )
+
+FRONT_LAYERS = ("Activ", "pSD", "NWell", "Cont", "nSD.block", "PWell.block", "IND")
 
 
 class InputError(Exception):
     pass
+
+
+# ----------------------------------------------------------------------------
+# Kit layer map
+# ----------------------------------------------------------------------------
+
+def kit_layers():
+    """GDS layer and datatype of each layer used here, from the kit's KLayout layer map."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise InputError("PDK_ROOT is not set")
+    path = Path(root) / LAYER_MAP
+    if not path.is_file():
+        raise InputError(f"no layer map at {path}")
+    try:
+        tree = xml.parse(path)
+    except xml.ParseError as error:
+        raise InputError(f"unreadable layer map {path} ({error})")
+
+    found = {}
+    for entry in tree.iter("properties"):
+        name = (entry.findtext("name") or "").strip()
+        match = re.fullmatch(r"\s*(\d+)/(\d+)\s*", entry.findtext("source") or "")
+        if name and match:
+            found[name] = (int(match[1]), int(match[2]))
+
+    wanted = {name: name if "." in name else f"{name}.drawing"
+              for name in FRONT_LAYERS + tuple(rule[1] for rule in WIDE_RULES)}
+    missing = sorted(kit for kit in wanted.values() if kit not in found)
+    if missing:
+        raise InputError(f"layer map {path} lacks {', '.join(missing)}")
+    return {name: found[kit] for name, kit in wanted.items()}
 
 
 # ----------------------------------------------------------------------------
@@ -75,28 +105,38 @@ def load(path, names):
     return layout, tops
 
 
-def shapes(layout, cell, layer):
-    """Every shape of one layer below the cell, flattened and merged."""
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
+class Cell:
+    """Merged, flattened shapes of one cell, layer by layer."""
 
+    def __init__(self, layout, cell, layers):
+        self.layout = layout
+        self.cell = cell
+        self.layers = layers
 
-def um(layout, value):
-    return value * layout.dbu
+    def __getitem__(self, name):
+        index = self.layout.find_layer(*self.layers[name])
+        if index is None:
+            return db.Region()
+        return db.Region(self.cell.begin_shapes_rec(index)).merged()
 
+    def um(self, value):
+        return value * self.layout.dbu
 
-def dbu(layout, value):
-    return int(round(value / layout.dbu))
+    def dbu(self, value):
+        return int(round(value / self.layout.dbu))
+
+    def where(self, box):
+        centre = box.center()
+        return f"({self.um(centre.x):.3f}, {self.um(centre.y):.3f})"
 
 
 # ----------------------------------------------------------------------------
-# LU.b, N+ outside the n-well within reach of a substrate tie
+# LU.b, reach from N+ outside NWell to a substrate tie
 # ----------------------------------------------------------------------------
 
 def disc(radius):
-    """Polygon inscribed in a circle, so whatever it covers is truly within the radius."""
+    # Inscribed, so whatever it covers is truly within the radius. Off the
+    # vertices the reach reads up to 2 nm long at 20 um.
     points = []
     for index in range(CIRCLE_POINTS):
         angle = 2 * math.pi * index / CIRCLE_POINTS
@@ -104,28 +144,40 @@ def disc(radius):
     return db.Polygon(points)
 
 
-def latchup(layout, cell):
-    active = shapes(layout, cell, ACTIV)
+def latchup(cell):
+    """Farthest distance from any part of N+ to a tie, with the place, or a reason for none."""
+    active = cell["Activ"]
     if active.is_empty():
-        raise InputError(f"cell {cell.name} holds no active area")
+        raise InputError(f"cell {cell.cell.name} holds no Activ")
 
-    # P-well, N+ and ties as the kit derives them
-    wells = shapes(layout, cell, NWELL) + shapes(layout, cell, PWELL_BLOCK)
-    psd = shapes(layout, cell, PSD)
-    nplus = (active - psd - shapes(layout, cell, NSD_BLOCK)) - wells
-    ties = (active & psd) - wells
+    # N+ and ties as the kit derives them
+    wells = cell["NWell"] + cell["PWell.block"]
+    psd = cell["pSD"]
+    nplus = active - psd - cell["nSD.block"] - wells
+    ptap = (active & psd) - wells
+    ties = ptap.overlapping(cell["Cont"] & cell["Metal1"] & ptap)
 
-    # N+ left over once every tie is grown by the reach
-    reach = ties.minkowski_sum(disc(dbu(layout, TIE_REACH)))
-    beyond = (nplus - reach).merged()
+    if nplus.is_empty():
+        return None, None, "no N+ outside NWell"
+    if ties.is_empty():
+        return math.inf, nplus.bbox(), "no substrate tie"
+    remainder = nplus - ties
+    if remainder.is_empty():
+        return 0.0, None, ""
 
-    found = []
-    for polygon in beyond.each():
-        box = polygon.bbox()
-        found.append(f"{cell.name} lu_b violation from ({um(layout, box.left):.3f}, {um(layout, box.bottom):.3f}) "
-                     f"to ({um(layout, box.right):.3f}, {um(layout, box.top):.3f}) um: "
-                     f"N+ beyond {TIE_REACH:g} um of a substrate tie")
-    return found
+    # smallest reach that covers every N+, to the database unit
+    covered = cell.dbu(2 * TIE_REACH)
+    while not (nplus - ties.minkowski_sum(disc(covered))).is_empty():
+        covered *= 2
+    short = 0
+    while covered - short > 1:
+        middle = (short + covered) // 2
+        left = nplus - ties.minkowski_sum(disc(middle))
+        if left.is_empty():
+            covered = middle
+        else:
+            short, remainder = middle, left
+    return cell.um(covered), next(remainder.each()).bbox(), ""
 
 
 # ----------------------------------------------------------------------------
@@ -157,34 +209,71 @@ def facing_run(edge, facing, sides):
     return longest
 
 
-def wide_spacing(layout, cell):
-    found = []
-    for name, layer, width, run, space in WIDE_RULES:
-        metal = shapes(layout, cell, layer)
-        if metal.is_empty():
+def wide_space(cell, layer, width, run, space):
+    """Least space beside a wide line over a run above the threshold, with the place."""
+    metal = cell[layer]
+
+    # The kit leaves TopMetal2 inside inductor regions out of this rule.
+    lines = metal - cell["IND"] if layer == "TopMetal2" else metal
+
+    # parts wider than the width, and their sides on the metal outline
+    half = cell.dbu(width / 2)
+    wide = lines.sized(-half).sized(half)
+    if wide.is_empty():
+        return None, None, f"no {layer} wider than {width:g} um"
+    sides = list((metal.edges() & wide.sized(1)).each())
+
+    # Pairs are searched past the limit so that a pass still shows its margin.
+    search = cell.dbu(SEARCH_FACTOR * space)
+    least, place = None, None
+    pairs = metal.space_check(search, False, db.Metrics.Projection, None, None, None)
+    for pair in pairs.each():
+        parallel = max(facing_run(pair.first, pair.second, sides),
+                       facing_run(pair.second, pair.first, sides))
+        if parallel < cell.dbu(run) + 0.5:
             continue
+        if least is None or pair.distance() < least:
+            least, place = pair.distance(), pair.bbox()
 
-        # The kit leaves TopMetal2 inside inductor regions out of this rule.
-        lines = metal - shapes(layout, cell, IND) if name == "TopMetal2" else metal
+    if least is None:
+        return None, None, f"no neighbour within {cell.um(search):.3f} um"
+    return cell.um(least), place, ""
 
-        # parts wider than the width, and their sides on the metal outline
-        half = dbu(layout, width / 2)
-        wide = lines.sized(-half).sized(half)
-        if wide.is_empty():
-            continue
-        sides = list((metal.edges() & wide.sized(1)).each())
 
-        pairs = metal.space_check(dbu(layout, space), False, db.Metrics.Projection, None, None, None)
-        for pair in pairs.each():
-            parallel = max(facing_run(pair.first, pair.second, sides),
-                           facing_run(pair.second, pair.first, sides))
-            if um(layout, parallel) <= run:
-                continue
-            centre = pair.bbox().center()
-            found.append(f"{cell.name} wide_space violation at ({um(layout, centre.x):.3f}, "
-                         f"{um(layout, centre.y):.3f}) um: {name} space {um(layout, pair.distance()):.3f} um "
-                         f"< {space:g} beside a line wider than {width:g} um over {um(layout, parallel):.3f} um")
-    return found
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+def line(cell, rule, worst, limit, passed, place, note):
+    if worst is None:
+        figure = "    none   "
+    elif worst == math.inf:
+        figure = "     inf um"
+    else:
+        figure = f"{worst:8.3f} um"
+    text = f"{cell.cell.name:<16} {rule:<7} worst {figure}  limit {limit:7.3f} um  "
+    text += "PASS" if passed else "FAIL"
+    if place is not None:
+        text += f"  at {cell.where(place)} um"
+    if note:
+        text += f"  {note}"
+    return text
+
+
+def measure(cell):
+    """One line per rule, and whether every rule passed."""
+    lines = []
+    worst, place, note = latchup(cell)
+    passed = worst is None or worst <= TIE_REACH
+    lines.append(line(cell, "LU.b", worst, TIE_REACH, passed, place, note))
+    every = passed
+
+    for rule, layer, width, run, space in WIDE_RULES:
+        worst, place, note = wide_space(cell, layer, width, run, space)
+        passed = worst is None or cell.dbu(worst) >= cell.dbu(space)
+        lines.append(line(cell, rule, worst, space, passed, place, note))
+        every = every and passed
+    return lines, every
 
 
 # ----------------------------------------------------------------------------
@@ -198,17 +287,20 @@ def main(argv=None):
                         help="cell to measure instead of the top cell (may repeat)")
     arguments = parser.parse_args(argv)
 
+    try:
+        layers = kit_layers()
+    except InputError as error:
+        print(f"rules.py: {error}", file=sys.stderr)
+        return 1
+
     failed = False
     for path in arguments.gds:
         try:
             layout, cells = load(path, arguments.cell)
             for cell in cells:
-                results = {"lu_b": latchup(layout, cell), "wide_space": wide_spacing(layout, cell)}
-                for rule, found in results.items():
-                    for line in found:
-                        print(line)
-                    print(f"{cell.name} {rule} violations = {len(found)}")
-                    failed = failed or bool(found)
+                lines, passed = measure(Cell(layout, cell, layers))
+                print("\n".join(lines))
+                failed = failed or not passed
         except InputError as error:
             print(f"rules.py: {path}: {error}", file=sys.stderr)
             failed = True

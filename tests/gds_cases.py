@@ -2,22 +2,31 @@
 # gds_cases.py  -  small GDS layouts for the layout rule tests
 # ============================================================================
 
+import re
+
 import klayout.db as db
 
-from conftest import ROOT, figures, run_script
+from conftest import ROOT, run_script
 
 RULES = ROOT / "layout" / "rules.py"
 
 # ----------------------------------------------------------------------------
-# Kit layers (GDS layer, datatype)
+# Kit layers (GDS layer, datatype), typed apart from the kit's map
 # ----------------------------------------------------------------------------
 ACTIV     = (1, 0)
 GATPOLY   = (5, 0)
-PSD       = (14, 0)
-NWELL     = (31, 0)
+CONT      = (6, 0)
 METAL1    = (8, 0)
 METAL2    = (10, 0)
+PSD       = (14, 0)
+IND       = (27, 0)
+METAL3    = (30, 0)
+NWELL     = (31, 0)
+METAL4    = (50, 0)
+METAL5    = (67, 0)
 TOPMETAL2 = (134, 0)
+
+RESULT = re.compile(r"^(\S+)\s+(\S+)\s+worst\s+(\S+)(?: um)?\s+limit\s+(\S+) um\s+(PASS|FAIL)(.*)$")
 
 
 # ----------------------------------------------------------------------------
@@ -25,25 +34,43 @@ TOPMETAL2 = (134, 0)
 # ----------------------------------------------------------------------------
 
 def nmos(x, y, length=2.0):
-    """N+ active with a gate across it, lower left corner at (x, y)."""
+    """N+ active of 1 um height with a gate across it, lower left corner at (x, y)."""
     return [(ACTIV, (x, y, x + length, y + 1.0)),
             (GATPOLY, (x + length / 2 - 0.1, y - 0.2, x + length / 2 + 0.1, y + 1.2))]
 
 
-def tie(x, y):
+def tie(x, y, contact=True, metal=True):
     """Substrate tie of 1 um square, lower left corner at (x, y)."""
-    return [(ACTIV, (x, y, x + 1.0, y + 1.0)), (PSD, (x - 0.1, y - 0.1, x + 1.1, y + 1.1))]
+    boxes = [(ACTIV, (x, y, x + 1.0, y + 1.0)), (PSD, (x - 0.1, y - 0.1, x + 1.1, y + 1.1))]
+    if contact:
+        boxes.append((CONT, (x + 0.42, y + 0.42, x + 0.58, y + 0.58)))
+    if metal:
+        boxes.append((METAL1, (x + 0.3, y + 0.3, x + 0.7, y + 0.7)))
+    return boxes
+
+
+def tie_ring(half, width=1.0):
+    """Square ring of substrate tie around the origin, inner half size given."""
+    outer = half + width
+    boxes = []
+    for x1, y1, x2, y2 in ((-outer, -outer, outer, -half), (-outer, half, outer, outer),
+                           (-outer, -half, -half, half), (half, -half, outer, half)):
+        boxes += [(ACTIV, (x1, y1, x2, y2)), (PSD, (x1, y1, x2, y2))]
+    middle = half + width / 2
+    boxes += [(CONT, (middle - 0.08, -0.08, middle + 0.08, 0.08)),
+              (METAL1, (middle - 0.2, -0.2, middle + 0.2, 0.2))]
+    return boxes
 
 
 def well(x1, y1, x2, y2):
     return [(NWELL, (x1, y1, x2, y2))]
 
 
-def lines(layer, gap, run, width=1.0, other=None, end=3.0):
+def lines(layer, gap, run, width=1.0, other=None, end=3.0, x=0.0):
     """Two vertical lines side by side, offset along y so that they share exactly the run."""
     other = width if other is None else other
-    return [(layer, (0.0, 0.0, width, run + end)),
-            (layer, (width + gap, end, width + gap + other, 2 * end + run))]
+    return [(layer, (x, 0.0, x + width, run + end)),
+            (layer, (x + width + gap, end, x + width + gap + other, 2 * end + run))]
 
 
 # ----------------------------------------------------------------------------
@@ -60,10 +87,22 @@ def write_gds(path, boxes, name="case"):
     return path
 
 
-def check(*paths):
-    """Run the rule script, returning the process and its printed counts."""
-    result = run_script(RULES, *paths)
-    return result, figures(result.stdout)
+def results(output):
+    """Printed lines by (cell, rule), as worst figure or None, limit, verdict and the rest."""
+    found = {}
+    for text in output.splitlines():
+        match = RESULT.match(text)
+        if match:
+            cell, rule, worst, limit, verdict, rest = match.groups()
+            figure = None if worst == "none" else float(worst)
+            found[cell, rule] = (figure, float(limit), verdict, rest.strip())
+    return found
+
+
+def check(*paths, env=None):
+    """Run the rule script, returning the process and its printed results."""
+    result = run_script(RULES, *paths, env=env)
+    return result, results(result.stdout)
 
 
 def check_boxes(tmp_path, boxes, name="case"):
