@@ -50,11 +50,12 @@ $(BUILD)/gds/%.gds: layout/%.tcl layout/build.sh
 
 # LU.b and wide-line spacing, measured apart from the kit's deck
 layout-rules: layout venv
-ifeq ($(strip $(LAYOUT_CELLS)),)
-	@echo "layout-rules: no cell is drawn, nothing to measure"
-else
-	$(VENV)/bin/python layout/rules.py $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
-endif
+	@gds=$$(ls $(BUILD)/gds/*.gds 2>/dev/null); \
+	if [ -z "$$gds" ]; then \
+	    echo "layout-rules: no cell is drawn yet, $(BUILD)/gds holds no GDS to measure"; \
+	else \
+	    $(VENV)/bin/python layout/rules.py $$gds; \
+	fi
 
 # ----------------------------------------------------------------------------
 # Tests

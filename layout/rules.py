@@ -150,11 +150,14 @@ def latchup(cell):
     if active.is_empty():
         raise InputError(f"cell {cell.cell.name} holds no Activ")
 
-    # N+ and ties as the kit derives them
+    # N+ and p+ taps as the kit derives them
     wells = cell["NWell"] + cell["PWell.block"]
     psd = cell["pSD"]
     nplus = active - psd - cell["nSD.block"] - wells
     ptap = (active & psd) - wells
+
+    # A tap counts as a tie only with a contact under Metal1, which the kit's
+    # deck does not ask, because a floating tap does not hold the substrate.
     ties = ptap.overlapping(cell["Cont"] & cell["Metal1"] & ptap)
 
     if nplus.is_empty():
@@ -223,7 +226,10 @@ def wide_space(cell, layer, width, run, space):
         return None, None, f"no {layer} wider than {width:g} um"
     sides = list((metal.edges() & wide.sized(1)).each())
 
-    # Pairs are searched past the limit so that a pass still shows its margin.
+    # Pairs come from the metal alone. The kit's deck separates the metal from
+    # its own wide part, and the coincident metal edge shields that pair, so the
+    # deck's rule misses a plain pair of wide lines. Pairs are searched past
+    # the limit so that a pass still shows its margin.
     search = cell.dbu(SEARCH_FACTOR * space)
     least, place = None, None
     pairs = metal.space_check(search, False, db.Metrics.Projection, None, None, None)

@@ -2,7 +2,10 @@
 # gds_cases.py  -  small GDS layouts for the layout rule tests
 # ============================================================================
 
+import json
+import os
 import re
+from pathlib import Path
 
 import klayout.db as db
 
@@ -11,20 +14,29 @@ from conftest import ROOT, run_script
 RULES = ROOT / "layout" / "rules.py"
 
 # ----------------------------------------------------------------------------
-# Kit layers (GDS layer, datatype), typed apart from the kit's map
+# Kit layers and rule figures
 # ----------------------------------------------------------------------------
-ACTIV     = (1, 0)
-GATPOLY   = (5, 0)
-CONT      = (6, 0)
-METAL1    = (8, 0)
-METAL2    = (10, 0)
-PSD       = (14, 0)
-IND       = (27, 0)
-METAL3    = (30, 0)
-NWELL     = (31, 0)
-METAL4    = (50, 0)
-METAL5    = (67, 0)
-TOPMETAL2 = (134, 0)
+DECK = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks"
+
+# The cases take their layers from the kit's DRC deck, not from the layer map
+# that the script reads, so that a wrong reading of the map shows.
+DECK_LAYERS = {name: (int(layer), int(datatype)) for name, layer, datatype in re.findall(
+    r"^(\w+)\s*=\s*get_polygons\((\d+),\s*(\d+)\)", (DECK / "layers_def.drc").read_text(), re.M)}
+
+ACTIV     = DECK_LAYERS["activ_drw"]
+GATPOLY   = DECK_LAYERS["gatpoly_drw"]
+CONT      = DECK_LAYERS["cont_drw"]
+METAL1    = DECK_LAYERS["metal1_drw"]
+METAL2    = DECK_LAYERS["metal2_drw"]
+METAL3    = DECK_LAYERS["metal3_drw"]
+METAL4    = DECK_LAYERS["metal4_drw"]
+METAL5    = DECK_LAYERS["metal5_drw"]
+TOPMETAL2 = DECK_LAYERS["topmetal2_drw"]
+PSD       = DECK_LAYERS["psd_drw"]
+NWELL     = DECK_LAYERS["nwell_drw"]
+IND       = DECK_LAYERS["ind_drw"]
+
+KIT_FIGURES = json.loads((DECK / "sg13g2_tech_default.json").read_text())["drc_rules"]
 
 RESULT = re.compile(r"^(\S+)\s+(\S+)\s+worst\s+(\S+)(?: um)?\s+limit\s+(\S+) um\s+(PASS|FAIL)(.*)$")
 

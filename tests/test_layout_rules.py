@@ -7,8 +7,8 @@ import math
 import klayout.db as db
 import pytest
 
-from gds_cases import (ACTIV, IND, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL2, check,
-                       check_boxes, lines, nmos, tie, tie_ring, well, write_gds)
+from gds_cases import (ACTIV, IND, KIT_FIGURES, METAL1, METAL2, METAL3, METAL4, METAL5,
+                       TOPMETAL2, check, check_boxes, lines, nmos, tie, tie_ring, well, write_gds)
 
 # a tie far from every test line, so that a metal case holds active area
 CORNER_TIE = tie(-50.0, -50.0)
@@ -43,6 +43,8 @@ def test_nmos_distance_to_tie(tmp_path, distance, verdict):
     (18.0, 15.0, 18.0, "PASS"),
     (19.0, 21.0, 21.0, "FAIL"),
     (21.0, 19.0, 21.0, "FAIL"),
+    (21.0, 24.0, 24.0, "FAIL"),
+    (24.0, 21.0, 24.0, "FAIL"),
 ])
 def test_farther_nmos_sets_the_worst(tmp_path, left, right, worst, verdict):
     boxes = tie(-0.5, 0.0) + nmos(-0.5 - left, 0.0) + nmos(right - 1.5, 0.0)
@@ -114,42 +116,66 @@ def test_tie_needs_contact_and_metal1(tmp_path, contact, metal):
 # Wide-line spacing
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("rule, layer, width, run, gap, worst, verdict", [
-    ("M1.e",   METAL1,     1.0,    2.0,    0.22,  0.22,  "PASS"),
-    ("M1.e",   METAL1,     1.0,    2.0,    0.215, 0.215, "FAIL"),
-    ("M1.e",   METAL1,     0.30,   2.0,    0.215, None,  "PASS"),
-    ("M1.e",   METAL1,     0.305,  2.0,    0.215, 0.215, "FAIL"),
-    ("M1.e",   METAL1,     1.0,    1.0,    0.215, None,  "PASS"),
-    ("M1.e",   METAL1,     1.0,    1.005,  0.215, 0.215, "FAIL"),
-    ("M1.e",   METAL1,     1.0,    2.0,    0.40,  0.40,  "PASS"),
-    ("M1.e",   METAL1,     1.0,    2.0,    0.45,  None,  "PASS"),
-    ("M1.f",   METAL1,    12.0,   12.0,    0.60,  0.60,  "PASS"),
-    ("M1.f",   METAL1,    12.0,   12.0,    0.595, 0.595, "FAIL"),
-    ("M1.f",   METAL1,    12.0,   10.0,    0.595, None,  "PASS"),
-    ("M1.f",   METAL1,    10.0,   12.0,    0.595, None,  "PASS"),
-    ("M2.e",   METAL2,     1.0,    2.0,    0.24,  0.24,  "PASS"),
-    ("M2.e",   METAL2,     1.0,    2.0,    0.235, 0.235, "FAIL"),
-    ("M2.e",   METAL2,     0.39,   2.0,    0.235, None,  "PASS"),
-    ("M2.e",   METAL2,     0.395,  2.0,    0.235, 0.235, "FAIL"),
-    ("M2.f",   METAL2,    12.0,   12.0,    0.595, 0.595, "FAIL"),
-    ("M3.e",   METAL3,     1.0,    2.0,    0.235, 0.235, "FAIL"),
-    ("M4.e",   METAL4,     1.0,    2.0,    0.235, 0.235, "FAIL"),
-    ("M5.e",   METAL5,     1.0,    2.0,    0.235, 0.235, "FAIL"),
-    ("M5.f",   METAL5,    12.0,   12.0,    0.60,  0.60,  "PASS"),
-    ("TM2.bR", TOPMETAL2,  6.0,   60.0,    5.0,   5.0,   "PASS"),
-    ("TM2.bR", TOPMETAL2,  6.0,   60.0,    4.995, 4.995, "FAIL"),
-    ("TM2.bR", TOPMETAL2,  6.0,   50.0,    4.995, None,  "PASS"),
-    ("TM2.bR", TOPMETAL2,  6.0,   50.005,  4.995, 4.995, "FAIL"),
-    ("TM2.bR", TOPMETAL2,  5.0,   60.0,    4.995, None,  "PASS"),
-])
+# rule, layer, wider than, run above, least space, kit's key, width and run of a plain case
+WIDE_RULES = [
+    ("M1.e",   METAL1,     0.30,   1.0,   0.22,  "M1_e",    1.0,   2.0),
+    ("M1.f",   METAL1,    10.0,   10.0,   0.60,  "M1_f",   12.0,  12.0),
+    ("M2.e",   METAL2,     0.39,   1.0,   0.24,  "Mn_e",    1.0,   2.0),
+    ("M2.f",   METAL2,    10.0,   10.0,   0.60,  "Mn_f",   12.0,  12.0),
+    ("M3.e",   METAL3,     0.39,   1.0,   0.24,  "Mn_e",    1.0,   2.0),
+    ("M3.f",   METAL3,    10.0,   10.0,   0.60,  "Mn_f",   12.0,  12.0),
+    ("M4.e",   METAL4,     0.39,   1.0,   0.24,  "Mn_e",    1.0,   2.0),
+    ("M4.f",   METAL4,    10.0,   10.0,   0.60,  "Mn_f",   12.0,  12.0),
+    ("M5.e",   METAL5,     0.39,   1.0,   0.24,  "Mn_e",    1.0,   2.0),
+    ("M5.f",   METAL5,    10.0,   10.0,   0.60,  "Mn_f",   12.0,  12.0),
+    ("TM2.bR", TOPMETAL2,  5.0,   50.0,   5.00,  "TM2_bR",  6.0,  60.0),
+]
+
+LIMITS = {row[0]: row[4] for row in WIDE_RULES}
+STEP   = 0.005
+
+
+def wide_cases():
+    """Space at and below the limit, then run and width at and just past their thresholds."""
+    for rule, layer, width, run, space, _, plain_width, plain_run in WIDE_RULES:
+        below = space - STEP
+        yield rule, layer, plain_width,  plain_run,   space, space, "PASS"
+        yield rule, layer, plain_width,  plain_run,   below, below, "FAIL"
+        yield rule, layer, plain_width,  run,         below, None,  "PASS"
+        yield rule, layer, plain_width,  run + STEP,  below, below, "FAIL"
+        yield rule, layer, width,        plain_run,   below, None,  "PASS"
+        yield rule, layer, width + STEP, plain_run,   below, below, "FAIL"
+
+
+@pytest.mark.parametrize("rule, width, run, space, key", [
+    (rule, width, run, space, key) for rule, _, width, run, space, key, _, _ in WIDE_RULES])
+def test_figures_agree_with_the_kit(rule, width, run, space, key):
+    assert (KIT_FIGURES[f"{key}_w"], KIT_FIGURES[f"{key}_cr"], KIT_FIGURES[key]) == (width, run, space)
+
+
+def test_tie_reach_agrees_with_the_kit():
+    assert KIT_FIGURES["LU_b"] == 20.0
+
+
+@pytest.mark.parametrize("rule, layer, width, run, gap, worst, verdict", list(wide_cases()))
 def test_wide_line_space(tmp_path, rule, layer, width, run, gap, worst, verdict):
     result, found = check_boxes(tmp_path, lines(layer, gap, run, width) + CORNER_TIE)
-    figure, _, printed, rest = found["case", rule]
+    figure, limit, printed, rest = found["case", rule]
     assert figure == (None if worst is None else pytest.approx(worst, abs=1e-6))
+    assert limit == pytest.approx(LIMITS[rule])
     assert printed == verdict
     assert (result.returncode != 0) == (verdict == "FAIL")
     if figure is not None:
         assert place(rest)[0] == pytest.approx(width + gap / 2, abs=0.001)
+
+
+@pytest.mark.parametrize("gap, worst", [(0.40, 0.40), (0.45, None)])
+def test_margin_is_shown_up_to_twice_the_limit(tmp_path, gap, worst):
+    result, found = check_boxes(tmp_path, lines(METAL1, gap, 2.0) + CORNER_TIE)
+    figure, _, printed, _ = found["case", "M1.e"]
+    assert figure == (None if worst is None else pytest.approx(worst, abs=1e-6))
+    assert printed == "PASS"
+    assert result.returncode == 0
 
 
 def test_topmetal2_in_inductor_is_left_out(tmp_path):
@@ -272,6 +298,23 @@ def test_wrong_kit(tmp_path):
     assert result.returncode != 0
     assert not found
     assert "no layer map" in result.stderr
+
+
+@pytest.mark.parametrize("text, message", [
+    ("<layer-properties><properties><name>Activ.drawing", "unreadable layer map"),
+    ("<layer-properties><properties><name>Activ.drawing</name><source>1/0</source>"
+     "</properties></layer-properties>", "lacks"),
+])
+def test_broken_layer_map(tmp_path, text, message):
+    kit = tmp_path / "nokit"
+    layer_map = kit / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+    layer_map.parent.mkdir(parents=True)
+    layer_map.write_text(text)
+    path = write_gds(tmp_path / "good.gds", nmos(0.0, 0.0) + tie(5.0, 0.0))
+    result, found = check(path, env={"PDK_ROOT": str(kit)})
+    assert result.returncode != 0
+    assert not found
+    assert message in result.stderr
 
 
 def test_layer_numbers_come_from_the_map(tmp_path):
