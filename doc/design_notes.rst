@@ -212,7 +212,8 @@ bench.
    CZ 7.5 to 5 pF                      0.759        57.1 mV
    ==================================  ===========  ==========
 
-None comes near 0.25. The release is set by how far the pass device is
+None comes near 0.25. With the changes of 2.5 (a 10 kOhm divider and a
+smaller mirror) the committed circuit gives 0.667 at this corner. The release is set by how far the pass device is
 cut off and how fast GATE returns, which a faster load-step path would
 address (a transient boost, outside this design). step_ring stays in
 signoff/pending with its worst figure.
@@ -265,6 +266,52 @@ ends the search at that corner, and reads stderr for errors as well.
 Under mismatch, ngspice's gmin-stepping notes on stderr landed inside the
 figure lines of stdout, and four of 30 samples failed to parse. cal.py now
 reads the two streams apart.
+
+2.5 Accuracy lost to the loop work
+----------------------------------
+
+After the loop changes of 1.5 and 1.6 the cal bench at ff_105C_1v32 gave
+an error of +7.09 mV after trim with no mismatch (accuracy is held to
+6 mV), and 26 of 30 mismatch samples missed, up to +7.83 mV. The error was
+largest at 0.1 mA (+6.6 mV at 1.20 V) and the trim made it worse than the
+untrimmed +5.1 mV. The search balances A and B with GATE held at VIN, so
+it cannot see the offset of the second stage in the closed loop. When A
+and B are equal, M8 matches M7 only if GATE sits at the level of D7. With
+M7 and M8 at 8/0.35 um, D7 was near the GATE level of 5 mA and GATE at
+0.1 mA lay about 0.25 V above it, which the low gain of M6 (l=0.13u)
+turned into several millivolts at the input.
+
+The attempts were run with cal.py alone on scratch copies, no mismatch,
+with the corner headers of signoff runs. The error is the worst after
+trim at the corner, the held error the worst at the far temperature.
+
+.. table:: Second-stage attempts, nominal cal, schematic
+
+   ======================================  ==============  ==============  ==================
+   Change                                  ff_105C_1v32    ss_m40C_1v20    loop, ss_m40C_1v20
+                                           error / held    error / held    PM at 0.1 mA
+   ======================================  ==============  ==============  ==================
+   committed (M7, M8 8/0.35 um)            7.09 / 3.58     2.17 / 4.92     49.4 deg
+   M7, M8 8/0.5 um                         not run         2.12 / 4.48     not run
+   RA, RB 52 to 78 kOhm                    not run         1.95 / 4.41     not run
+   M7, M8 4/0.5 um                         not run         1.75 / 3.49     not run
+   M7, M8 2/0.5 um                         4.03 / 2.34     1.44 / 2.65     46.4 deg
+   M7, M8 1/0.5 um                         2.74 / 1.80     1.07 / -2.18    44.6 deg
+   2/0.5 um, RA, RB 78 kOhm                3.58 / 2.09     1.30 / 2.39     46.0 deg
+   1/0.5 um, RZ 4.6 kOhm                   not run         not run         44.3 deg
+   1/0.5 um, Cc 4.2 pF                     not run         not run         45.5 deg
+   2/0.5 um, divider 10 kOhm               3.91 / 2.32     not run         50.7 deg
+   1/0.5 um, divider 10 kOhm               2.62 / 1.79     1.07 / -2.16    49.3 deg
+   ======================================  ==============  ==============  ==================
+
+A smaller M7 and M8 raise D7 towards the middle of the GATE range, which
+centres the error between the two loads. It also cost phase at 0.1 mA,
+which a divider of 10 kOhm (100 uA instead of 50 uA) gives back, because
+the pass device then runs at 0.2 mA or more. The last row is committed.
+With it the loop gives 49.3 to 60.6 degrees at 0.1 mA and 61.8 to 72.4
+degrees at 5 mA at the corners run (ss_m40C_1v20, ff_m40C_1v32,
+ff_105C_1v32), headroom at ss_105C_1v20 is 397 mV, iq at tt_27C_1v26 is
+254.6 uA and PSRR at ss_105C_1v20 is 31.2 dB.
 
 3 Latch
 =======

@@ -19,8 +19,8 @@ XRB   B     CM    VSS  rppd  w=0.5u  l=100u  b=0
 * second stage, mirrored from the loads
 XM5   D7    A     VIN  VIN  sg13_lv_pmos  w=26u   l=0.13u  ng=6    $ about 75 uA, short l keeps A's pole high
 XM6   GATE  B     VIN  VIN  sg13_lv_pmos  w=26u   l=0.13u  ng=6
-XM7   D7    D7    VSS  VSS  sg13_lv_nmos  w=8u    l=0.35u  ng=2    $ mirror pole above 1 GHz
-XM8   GATE  D7    VSS  VSS  sg13_lv_nmos  w=8u    l=0.35u  ng=2
+XM7   D7    D7    VSS  VSS  sg13_lv_nmos  w=1u    l=0.5u   ng=1    $ D7 near mid GATE range, less systematic offset
+XM8   GATE  D7    VSS  VSS  sg13_lv_nmos  w=1u    l=0.5u   ng=1
 
 * Miller compensation, VOUT to A
 XCC   VOUT  NC    cap_cmim  w=50u  l=50u                            $ 3.75 pF, outer crossover near 30 MHz
