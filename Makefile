@@ -15,7 +15,9 @@ WAKE_CORNER := tt_27C_1v26
 WAKE_LOAD   := 5m
 WAKE_RUN    := $(BUILD)/signoff/larldo.sim.wake/spec/wake/$(WAKE_CORNER)_iload_$(WAKE_LOAD)
 
-.PHONY: all rtl layout layout-rules venv test test-python test-rtl wake signoff clean
+HELD_CORNERS := ss_m40C_1v20 ff_105C_1v32
+
+.PHONY: all rtl layout layout-rules venv test test-python test-rtl wake held-trim signoff clean
 
 all: rtl
 
@@ -75,6 +77,16 @@ wake: venv rtl
 	$(SIGNOFF) sim signoff/larldo.toml wake --corner $(WAKE_CORNER) --at iload=$(WAKE_LOAD)
 	$(VENV)/bin/python benches/wake_plot.py $(WAKE_RUN)/wake.dat $(BUILD)/wake_tt.png
 	@echo "plot in $(BUILD)/wake_tt.png"
+
+# ----------------------------------------------------------------------------
+# Record, trim held across temperature with 30 mismatch samples
+# ----------------------------------------------------------------------------
+# Each corner takes about ten minutes; a missed row is printed, not stopped on.
+held-trim: venv rtl
+	@for corner in $(HELD_CORNERS); do \
+	    $(SIGNOFF) sim signoff/larldo.toml cal --corner $$corner \
+	        --out $(BUILD)/held_trim/$$corner | tee $(BUILD)/held_trim_$$corner.log; \
+	done
 
 # ----------------------------------------------------------------------------
 # Sign-off of every configuration

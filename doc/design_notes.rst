@@ -248,8 +248,25 @@ cal.py therefore holds the code found at the corner and measures the
 error at the far temperature (held_error_mv), judged by the own rows
 held_trim (nominal, every corner) and held_trim_mismatch (30 samples at
 tt_27C_1v26). With ``--corner ss_m40C_1v20`` one of the 30 samples
-reaches +6.35 mV at 105 C. The offset sigma has not been cut yet, and the
-case stands in signoff/pending as trim-drift.
+reached +6.35 mV at 105 C with the first sizes of the input pair.
+
+The input pair and its loads now have five times their first gate area,
+and the second stage is centred (2.5). ``make held-trim`` runs cal with 30
+mismatch samples at ss_m40C_1v20 and ff_105C_1v32. Its figures, from the
+schematic, are given in the table below.
+
+.. table:: Held trim, 30 mismatch samples, schematic
+
+   ==============  ===========================  =========================
+   Corner          held_error_mv, nominal       held_error_mv, 30 samples
+   ==============  ===========================  =========================
+   ss_m40C_1v20    -2.16                        -4.24 to +3.07
+   ff_105C_1v32    +1.79                        -1.57 to +2.62
+   ==============  ===========================  =========================
+
+Both stay inside 6 mV. The trimmed error at the corner itself (accuracy)
+is -1.69 to +1.55 mV at ss_m40C_1v20 and -3.35 to +4.09 mV at
+ff_105C_1v32 over the same samples.
 
 2.3 Search aborted at ss, -40 C
 -------------------------------
