@@ -26,3 +26,6 @@ if [ ! -s "$gds" ]; then
     echo "build.sh: Magic wrote no GDS for $cell, see $work/magic.log" >&2
     exit 1
 fi
+
+# Magic leaves EXTBlock off the kit's poly resistors.
+"${PYTHON_EXE:-python3}" "$root/layout/extblock.py" "$gds"

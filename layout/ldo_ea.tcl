@@ -17,7 +17,7 @@ proc rect {layer x1 y1 x2 y2} {
 
 proc pin {name layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name FreeSans 0.5 0 0 0 c $layer
+    label $name c $layer
     port make
 }
 
@@ -31,6 +31,13 @@ proc cut {via low high x y} {
 proc via2 {x y} { cut via2 metal2 metal3 $x $y }
 proc via3 {x y} { cut via3 metal3 metal4 $x $y }
 proc via4 {x y} { cut via4 metal4 metal5 $x $y }
+
+# TopVia1 with the wide pads that TopMetal1 needs
+proc via5 {x y} {
+    rect metal5 [expr {$x - 0.7}] [expr {$y - 0.7}] [expr {$x + 0.7}] [expr {$y + 0.7}]
+    rect metal6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    rect via5   [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+}
 
 # Via2 onto a generator gate bar, which is Metal2 already
 proc barvia {x y} {
@@ -317,3 +324,111 @@ barvia $cm_x $cm_bar
 via3 $cm_x $cm_bar
 riser $cm_x $cm_bar $cm_y
 via3 $cm_x $cm_y
+
+# ----------------------------------------------------------------------------
+# Resistors
+# ----------------------------------------------------------------------------
+# The generator centres each contact l/2 + 0.24 um from the body's middle.
+# RA and RB stand side by side, their A and B ends on the wires below.
+proc resistor {name w l x y} {
+    lassign [place $name rppd $x $y [list w $w l $l bar 0]] name x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set end [expr {$l / 2.0 + 0.24}]
+    return [list $cx [expr {$cy - $end}] [expr {$cy + $end}]]
+}
+
+lassign [resistor XRA 0.5 100  80.0  17.09] ra_x ra_low ra_high
+lassign [resistor XRB 0.5 100  83.04 18.49] rb_x rb_low rb_high
+lassign [resistor XRC 1   0.8  86.0  17.09] rc_x rc_low rc_high
+lassign [resistor XRZ 1   22.8 -4.5  7.59]  rz_x rz_low rz_high
+
+via2 $ra_x $ra_low
+via2 $rb_x $rb_low
+via2 $rc_x $rc_low
+
+# CM joins the far ends and returns to the load gates
+via2 $ra_x $ra_high
+via2 $rb_x $rb_high
+set cm_riser [expr {($ra_x + $rb_x) / 2.0}]
+rect metal3 [expr {$ra_x - 0.2}] [expr {$ra_high - 0.2}] \
+    [expr {$rb_x + 0.2}] [expr {$rb_high + 0.2}]
+via3 $cm_riser [expr {($ra_high + $rb_high) / 2.0}]
+riser $cm_riser $cm_y [expr {($ra_high + $rb_high) / 2.0}]
+via3 $cm_riser $cm_y
+rect metal3 [expr {$cm_x - 0.25}] [expr {$cm_y - 0.3}] \
+    [expr {$cm_riser + 0.25}] [expr {$cm_y + 0.3}]
+
+# GATE into RZ
+via2 $rz_x $rz_low
+rect metal3 [expr {$rz_x - 0.2}] $gate_y1 [expr {$gate_x + 0.25}] $gate_y2
+
+# ----------------------------------------------------------------------------
+# Capacitors
+# ----------------------------------------------------------------------------
+# The generator stops at 30 um a side by default. The kit's MIM rule allows
+# 5625 um2 in one plate, so its limit is raised to draw each size as one device.
+proc capacitor {name w l x y} {
+    return [place $name cap_cmim $x $y [list w $w l $l wmax 75 lmax 75]]
+}
+
+capacitor XCZ 70.7 70.7 -5.0 34.0
+capacitor XCC 50   50   90.0 0.0
+capacitor XCB 50   50   90.0 55.0
+
+# NZ, RZ to the bottom plate of CZ
+via2 $rz_x $rz_high
+via3 $rz_x $rz_high
+via4 $rz_x $rz_high
+rect metal5 [expr {$rz_x - 0.2}] $rz_high [expr {$rz_x + 0.2}] 34.6
+
+# NC, RC to the bottom plate of CC
+via2 $rc_x $rc_high
+via3 $rc_x $rc_high
+via4 $rc_x $rc_high
+rect metal5 $rc_x [expr {$rc_high - 0.2}] 90.6 [expr {$rc_high + 0.2}]
+
+# VIN to the top plate of CZ
+set vin_x 30.0
+set vin_top 32.6
+via3 $vin_x [expr {($vin_y1 + $vin_y2) / 2.0}]
+riser $vin_x [expr {($vin_y1 + $vin_y2) / 2.0}] $vin_top
+via4 $vin_x $vin_top
+via5 $vin_x $vin_top
+rect metal6 [expr {$vin_x - 1.0}] $vin_top [expr {$vin_x + 1.0}] 35.6
+
+# B to the top plate of CB
+set cb_x 78.5
+set cb_y 58.0
+via3 $cb_x $b_y
+riser $cb_x $b_y $cb_y
+via4 $cb_x $cb_y
+rect metal5 $cb_x [expr {$cb_y - 0.2}] 88.0 [expr {$cb_y + 0.2}]
+via5 88.0 $cb_y
+rect metal6 88.0 [expr {$cb_y - 1.0}] 91.6 [expr {$cb_y + 1.0}]
+
+# VSS to the bottom plate of CB
+set vss_x 143.5
+via3 $vss_x 0.5
+riser $vss_x 0.5 60.0
+via4 $vss_x 60.0
+rect metal5 140.6 59.8 $vss_x 60.2
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+pin VIN  metal3 2.0 $vin_y1 4.0 $vin_y2
+pin VSS  metal3 -4.0 0 -2.0 1.0
+pin INP  metal3 [expr {[stripe $a1 0]}] [expr {$inp_y - 0.145}] \
+    [expr {[stripe $a1 0] + 1.0}] [expr {$inp_y + 0.145}]
+pin INN  metal2 [expr {[stripe $b1 0]}] [expr {$inn_y - 0.145}] \
+    [expr {[stripe $b1 0] + 1.0}] [expr {$inn_y + 0.145}]
+set vbn_y [gate_y $mt -1]
+rect metal2 [stripe $mt 0] [expr {$vbn_y - 0.1}] [stripe $mt 10] [expr {$vbn_y + 0.1}]
+pin VBN  metal2 [stripe $mt 0] [expr {$vbn_y - 0.1}] \
+    [expr {[stripe $mt 0] + 1.0}] [expr {$vbn_y + 0.1}]
+pin A    metal3 70.0 [expr {$a_y - 0.3}] 71.0 [expr {$a_y + 0.3}]
+pin B    metal3 70.0 [expr {$b_y - 0.3}] 71.0 [expr {$b_y + 0.3}]
+pin GATE metal3 -2.0 $gate_y1 -1.0 $gate_y2
+rect metal6 110.0 20.0 120.0 30.0
+pin VOUT metal6 110.0 20.0 120.0 30.0

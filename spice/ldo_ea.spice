@@ -37,11 +37,4 @@ XCB   B     VSS   cap_cmim  w=50u  l=50u                            $ to VSS, so
 XRZ   GATE  NZ    VSS  rppd  w=1u    l=22.8u b=0                    $ about 6 kOhm
 XCZ   VIN   NZ    cap_cmim  w=70.7u l=70.7u                         $ 7.5 pF, keeps 0.1 mA phase above -180
 
-* wire loads
-XC1   A     VSS   cparasitic  c=10f
-XC2   B     VSS   cparasitic  c=10f
-XC3   GATE  VSS   cparasitic  c=15f
-XC4   CM    VSS   cparasitic  c=5f
-XC5   TAIL  VSS   cparasitic  c=5f
-
 .ends ldo_ea
