@@ -3,6 +3,7 @@
 # ============================================================================
 
 PYTHON   ?= /usr/bin/python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 IVERILOG ?= iverilog
 BUILD    := build
 VENV     := $(BUILD)/venv
@@ -15,7 +16,7 @@ WAKE_CORNER := tt_27C_1v26
 WAKE_LOAD   := 5m
 WAKE_RUN    := $(BUILD)/signoff/larldo.sim.wake/spec/wake/$(WAKE_CORNER)_iload_$(WAKE_LOAD)
 
-.PHONY: all rtl layout venv test test-python test-rtl wake signoff clean
+.PHONY: all rtl layout layout-png venv test test-python test-rtl wake signoff clean
 
 all: rtl
 
@@ -45,8 +46,14 @@ LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/ldo_*.tcl)))
 
 layout: $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 
-$(BUILD)/gds/%.gds: layout/%.tcl layout/build.sh
+$(BUILD)/gds/%.gds: layout/%.tcl layout/build.sh layout/extblock.py
 	layout/build.sh $* $@
+
+# Views for the documents, rendered from the built GDS
+layout-png: $(LAYOUT_CELLS:%=doc/%_layout.png)
+
+doc/%_layout.png: $(BUILD)/gds/%.gds layout/plot_gds.py
+	$(KLAYOUT_PYTHON) layout/plot_gds.py $< $@
 
 # ----------------------------------------------------------------------------
 # Tests

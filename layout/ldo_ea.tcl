@@ -347,6 +347,11 @@ via2 $ra_x $ra_low
 via2 $rb_x $rb_low
 via2 $rc_x $rc_low
 
+# guard rings down to the VSS tap strip on Metal1
+foreach {x y} {80.0 17.09  83.04 18.49  86.0 17.09  -4.5 7.59} {
+    rect metal1 [expr {$x + 0.36}] 0.9 [expr {$x + 0.56}] [expr {$y + 0.7}]
+}
+
 # CM joins the far ends and returns to the load gates
 via2 $ra_x $ra_high
 via2 $rb_x $rb_high
