@@ -313,3 +313,117 @@ the dip read 18 mV instead of 37 mV, and the window of the first edge ran
 into the next. The window now starts where the load control leaves its
 old level by 5% and ends where the next edge starts. A test with a
 400 ns edge covers it.
+
+5 Layout
+========
+
+5.1 ldo_ea
+----------
+
+The error amplifier is drawn by layout/ldo_ea.tcl from the kit's Magic
+generators and built with ``make layout``. Every device keeps its
+schematic size. The transistors sit in three rows under the capacitors,
+with a VSS tap strip below the NMOS rows and a VIN tap strip along the
+top of the N-well. Metal3 straps run over each device and Metal4 runs
+between the rows. The view in doc/ldo_ea_layout.png is rendered from the
+built GDS by ``make layout-png``.
+
+The matched devices are placed as follows.
+
+.. table:: Placement of the matched devices
+
+   ==========  ==============================================================
+   Devices     Placement
+   ==========  ==============================================================
+   M1, M2      four 9-finger units in one row, A B B A, same orientation,
+               a 2-finger dummy at each end (gate, source and drain on TAIL)
+   M3, M4      one 18-finger device with shared gate and source, drains
+               alternating A and B, a 2-finger dummy on VIN at each end
+   M5, M6      side by side, a dummy on VIN at each end
+   M7, M8      side by side, a dummy on VSS at each end
+   RA, RB      side by side, 100 um long, A and B ends next to the pair
+   ==========  ==============================================================
+
+Nine fingers a side leave the loads no exact common centroid in one row.
+The drains are interdigitated so that the centroids of M3 and M4 lie
+0.11 finger pitch (0.1 um) apart. Every part of an N+ area outside the
+well lies within 16 um of the VSS tap strip, against 20 um for LU.b,
+measured with KLayout on the built GDS. The resistors' guard rings are
+tied to the VSS strip on Metal1. GATE runs 17 um on a 0.5 um Metal4 wire
+from M8 to M6 and on a 1 um Metal3 wire to RZ. VOUT is the TopMetal1
+plate of CC itself.
+
+``signoff run signoff/ldo_ea.toml`` ends in SIGNOFF PASS: no DRC
+violation, 16 devices and 9 ports matched, 373.9 fF of extracted wiring,
+and an area of 18057 um2. Its row is the open-loop DC gain from INP to
+GATE (benches/ea.sp), read on the extracted layout where the pass
+current equals the load. The table gives it with the input shift from
+VREF at that point.
+
+.. table:: Open-loop gain of the extracted amplifier (ea bench)
+
+   ==============  =============  =============  ==============  ==============
+   Corner          gain 0.1 mA    gain 5 mA      input 0.1 mA    input 5 mA
+   ==============  =============  =============  ==============  ==============
+   tt_27C_1v26     42.9 dB        42.8 dB        -3.34 mV        -1.06 mV
+   ss_m40C_1v20    45.5 dB        44.5 dB        -1.43 mV        +0.26 mV
+   ss_105C_1v20    40.6 dB        40.1 dB        -3.86 mV        -0.18 mV
+   ff_m40C_1v32    45.0 dB        45.3 dB        -3.07 mV        -1.55 mV
+   ff_105C_1v32    39.5 dB        41.4 dB        -6.25 mV        -3.12 mV
+   ==============  =============  =============  ==============  ==============
+
+The schematic gives the same gains within 0.01 dB. The row's limit is
+38 dB. GATE moves by up to 390 mV between 0.1 and 5 mA (ss_105C_1v20),
+and below 37.2 dB that swing, divided by the gain and the feedback factor
+of 0.9, would move VOUT by the whole 6 mV accuracy window.
+
+With the extracted amplifier in signoff/larldo.toml, the regulator's loop
+and step_small benches give the figures below (``signoff sim`` at one
+corner each, every other block still its schematic). The schematic
+columns are the same benches on the circuit before this layout, with
+its estimated wire loads.
+
+.. table:: Regulator loop with the extracted amplifier
+
+   ==============  ======  ==========  ===========  ==========  ===========
+   Corner          load    pm_deg      gm_db, ring  pm_deg      gm_db, ring
+                           extracted   extracted    schematic   schematic
+   ==============  ======  ==========  ===========  ==========  ===========
+   ff_m40C_1v32    0.1 mA  55.3        26.7 dB      56.8        27.2 dB
+   ff_m40C_1v32    5 mA    61.1        15.0 dB      63.7        15.7 dB
+   ss_m40C_1v20    0.1 mA  47.8        ring 0.215   49.4        ring 0.202
+   ss_m40C_1v20    5 mA    74.1        ring 0.009
+   ==============  ======  ==========  ===========  ==========  ===========
+
+The extracted wiring costs 1.5 to 2.6 degrees of phase margin. The
+ss_m40C_1v20 margin at 0.1 mA keeps 2.8 degrees above the 45 degree row,
+and its ring ratio 0.035 below the 0.25 row.
+
+The following failures were met while drawing.
+
+- A helper procedure named ``port`` replaced Magic's own command, which
+  the generators call, so every multi-finger device was drawn with one
+  finger. The helper is now ``pin``.
+- The generator's gate vias came within 0.1 um of full-length drain and
+  source strips on Metal2 (M2.b). Source and drain vias now cover 80% of
+  the finger, and the gates are joined on their own bars.
+- The cap_cmim generator clamps a side at 30 um. LVS adds both the area
+  and the perimeter of parallel MIMs, so an array of smaller plates would
+  not match the schematic's single plate. The generator's limit is
+  raised to 75 um, the side of the kit's largest MIM (5625 um2), and each
+  capacitor is drawn as one plate.
+- Magic writes rppd without EXTBlock, so the kit sees no resistor.
+  layout/build.sh now runs layout/extblock.py, which copies the body
+  marker onto EXTBlock.
+- M5 and M6 need 26 um in six fingers, which is off the 5 nm grid. They
+  are drawn at 4.335 um a finger, and Magic extracts 4.34 um (26.04 um in
+  all, within the 1% of LVS).
+
+The gain falls short of the 60 dB first expected for the amplifier. The
+60 dB of the plan is a loop gain, and the loop bench prints a DC loop
+gain of only 50.9 dB at ss_m40C_1v20 and 5 mA, where the pass device runs
+near triode. The input shift between 0.1 and 5 mA in the table above is
+1.5 to 3.7 mV, or 1.7 to 4.1 mV at VOUT, against the 1.0 mV that the
+accuracy budget gives load regulation. The sizes are left as they are.
+More gain needs a longer M6 and M8 or a cascode, which moves the GATE
+pole and the stability work of section 1.

@@ -53,7 +53,9 @@ The blocks and their files are listed in the table below.
 The table below gives the worst figure of each row over the five corners
 (tt_27C_1v26, ss_m40C_1v20, ss_105C_1v20, ff_m40C_1v32, ff_105C_1v32). All
 figures come from the schematic, in the run `signoff run
-signoff/larldo.toml`. No layout exists yet.
+signoff/larldo.toml` made before any block was drawn. The error amplifier
+is now drawn (doc/design_notes.rst, section 5.1) and signed off alone by
+`signoff run signoff/ldo_ea.toml`.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -120,6 +122,12 @@ build/wake_tt.png with VOUT, GATE and the trim code against time:
 
     make wake
 
+The drawn blocks are built into build/gds/ by Magic, and their views in
+doc/ are rendered from those files:
+
+    make layout
+    make layout-png
+
 The tests of the measurement scripts and the SAR testbenches run with:
 
     make test
@@ -140,5 +148,6 @@ The folders of the project are listed below.
 | tb/ | SAR testbenches in Icarus |
 | benches/ | ngspice decks and the scripts that measure their output |
 | tests/ | tests of the scripts, with their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | Magic scripts of the drawn blocks, their build and plot scripts |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | design notes, review table and plots |
