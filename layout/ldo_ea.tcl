@@ -248,6 +248,10 @@ rect nwell 0.4 $y3 57.9 29.4
 tap nsd nsc 0.8 $vin_y1 57.5 $vin_y2
 tap psd psc -5.0 0 144.0 1.0
 
+# supply rails widened on Metal3
+rect metal3 -5.0 -1.0 144.0 0
+rect metal3 0.8 $vin_y2 57.5 29.5
+
 # sources up to the VIN rail
 rect metal3 [expr {[stripe $d5 0] - 0.15}] [expr {$cy3 + 0.15}] \
     [expr {[stripe $d6 1] + 0.15}] $vin_y1
@@ -276,7 +280,8 @@ via3 $d7_x [expr {$cy3 - 0.84}]
 set gate_x 7.0
 set gate_y1 8.3
 set gate_y2 9.3
-riser $gate_x [expr {$cy1 + 0.775}] [expr {$cy3 - 0.84}]
+rect metal4 [expr {$gate_x - 0.5}] [expr {$cy1 + 0.775}] \
+    [expr {$gate_x + 0.5}] [expr {$cy3 - 0.84}]
 via3 $gate_x [expr {$cy1 + 0.775}]
 via3 $gate_x [expr {$cy3 - 0.84}]
 via3 $gate_x [expr {($gate_y1 + $gate_y2) / 2.0}]
