@@ -347,15 +347,16 @@ The matched devices are placed as follows.
 Nine fingers a side leave the loads no exact common centroid in one row.
 The drains are interdigitated so that the centroids of M3 and M4 lie
 0.11 finger pitch (0.1 um) apart. Every part of an N+ area outside the
-well lies within 16 um of the VSS tap strip, against 20 um for LU.b,
-measured with KLayout on the built GDS. The resistors' guard rings are
-tied to the VSS strip on Metal1. GATE runs 17 um on a 0.5 um Metal4 wire
+well lies within 16 um of the VSS tap strip, against 20 um for LU.b.
+This was measured once on the built GDS with a scratch KLayout script,
+which is not committed. The resistors' guard rings are
+tied to the VSS strip on Metal1. GATE runs 18 um on a 1 um Metal4 wire
 from M8 to M6 and on a 1 um Metal3 wire to RZ. VOUT is the TopMetal1
 plate of CC itself.
 
 ``signoff run signoff/ldo_ea.toml`` ends in SIGNOFF PASS: no DRC
-violation, 16 devices and 9 ports matched, 373.9 fF of extracted wiring,
-and an area of 18057 um2. Its row is the open-loop DC gain from INP to
+violation, 16 devices and 9 ports matched, 375.7 fF of extracted wiring,
+and an area of 18202 um2. Its row is the open-loop DC gain from INP to
 GATE (benches/ea.sp), read on the extracted layout where the pass
 current equals the load. The table gives it with the input shift from
 VREF at that point.

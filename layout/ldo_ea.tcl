@@ -1,8 +1,7 @@
 # ============================================================================
 # ldo_ea.tcl  -  error amplifier layout from the kit generators
 # ============================================================================
-# Every coordinate is in um. Metal3 straps run over each device, Metal4 runs
-# between rows, and the capacitors sit above the transistors.
+# Coordinates are in um.
 
 load ldo_ea -force
 box 0 0 0 0
@@ -15,6 +14,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Not named port, which would replace Magic's own command under the generators
 proc pin {name layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
@@ -59,6 +59,8 @@ proc place {name type x y params} {
 
 # MOS device: Metal2 strips on every diffusion stripe, gates joined on
 # Metal2 bars above and below. Returns {cx cy pitch nf w}.
+# The strips cover 80% of the finger, because full-length ones come within
+# 0.1 um of the gate bars (M2.b).
 proc mos {name type w l nf x y} {
     set cell [place $name $type $x $y [list w $w l $l nf $nf conn_gates 1 \
         viasrc 80 viadrn 80]]
