@@ -17,7 +17,7 @@ WAKE_RUN    := $(BUILD)/signoff/larldo.sim.wake/spec/wake/$(WAKE_CORNER)_iload_$
 
 HELD_CORNERS := ss_m40C_1v20 ff_105C_1v32
 
-.PHONY: all rtl layout layout-rules venv test test-python test-rtl wake held-trim signoff clean
+.PHONY: all rtl layout layout-rules layout-png venv test test-python test-rtl wake held-trim signoff clean
 
 all: rtl
 
@@ -47,7 +47,7 @@ LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/ldo_*.tcl)))
 
 layout: $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 
-$(BUILD)/gds/%.gds: layout/%.tcl layout/build.sh
+$(BUILD)/gds/%.gds: layout/%.tcl layout/build.sh layout/extblock.py
 	layout/build.sh $* $@
 
 # LU.b and wide-line spacing, measured apart from the kit's deck
@@ -58,6 +58,12 @@ layout-rules: layout venv
 	else \
 	    $(VENV)/bin/python layout/rules.py $$gds; \
 	fi
+
+# Views for the documents, rendered from the built GDS
+layout-png: $(LAYOUT_CELLS:%=doc/%_layout.png)
+
+doc/%_layout.png: $(BUILD)/gds/%.gds layout/plot_gds.py $(VENV)/.done
+	$(VENV)/bin/python layout/plot_gds.py $< $@
 
 # ----------------------------------------------------------------------------
 # Tests
