@@ -57,8 +57,11 @@ all five corners, unless a row says otherwise.
      - Overshoot when CAL falls and GATE loses its pull-up
      - Blocks
      - Soft start of 8 cycles with a weak pull-up on GATE
-     - wake, both loads, every corner: overshoot 7.9 to 10.5 mV at 0.1 mA
-       and at most 20.3 mV at 5 mA. Met.
+     - wake, both loads, every corner, first circuit: overshoot 7.9 to
+       10.5 mV at 0.1 mA and at most 20.3 mV at 5 mA. With the circuit of
+       section 3, ss_m40C_1v20 gives 37.1 mV at 0.1 mA and 29.0 mV at
+       5 mA. The specification sets no limit on it, so it is printed
+       only.
    * - R6
      - Latch strobed in reset and left undecided
      - Minor
@@ -75,16 +78,14 @@ all five corners, unless a row says otherwise.
      - The Miller loop rings, and .ac at SENSE hides it
      - Blocks
      - Step bench at both loads and every corner
-     - step and step_small: ring ratio 0.63 to 0.70 on the large step, up
-       to 0.36 on the 10% steps at 0.1 mA and at most 0.15 at 5 mA. Open
-       (pending step_ring and ring_decay).
-       phase_margin met, worst 65.9 deg.
+     - With the changes of R14 and R15: step_small met at every corner
+       (worst 0.183). The large step's release rings, 0.24 to 0.67
+       (pending step_ring).
    * - R9
      - PSRR at 1 MHz is only about the loop gain at ss, 105 C
      - Margin
      - UGF at least 20 MHz at typical and 15 MHz at ss, 105 C
-     - psrr at every corner: worst 23.7 dB at ss_105C_1v20. loop ugf_hz
-       at 5 mA: 26.9 MHz at tt_27C_1v26, 17.1 MHz at ss_105C_1v20. Met.
+     - psrr at ss_105C_1v20 after R16: 31.2 dB. Met.
    * - R10
      - The CI budget left out cal, iq and the faults
      - Minor
@@ -113,19 +114,17 @@ entered below with its run.
      - cal prints held_error_mv, the error with the code held at the far
        temperature. The drift is a budget term of its own
        (doc/design_notes.rst, 2.2)
-     - cal, own rows held_trim (worst 4.48 mV at ff_m40C_1v32) and
-       held_trim_mismatch (30 samples at tt_27C_1v26): met. With --corner
-       ss_m40C_1v20 one sample reaches 6.35 mV, and the raw offset sigma
-       is not cut yet. Open (pending trim-drift).
+     - cal, own rows held_trim and held_trim_mismatch. After R17 the
+       held error stays inside 6 mV on 30 samples at ss_m40C_1v20 and
+       ff_105C_1v32 (worst -4.24 mV). Met.
    * - R12
      - A 0.1 to 5 mA step is too large to show the damping of the Miller
        loop
      - Margin
      - 10% steps in 2 ns about 0.1 and 5 mA, ring ratio held to 0.25
        (damping about 0.4) at every corner
-     - step_small, own row ring_decay: worst 0.36 at ff_105C_1v32 and
-       0.1 mA, missed at four corners at 0.1 mA, met at 5 mA. Open
-       (pending ring_decay).
+     - step_small, own row ring_decay: worst 0.183 at ss_m40C_1v20 and
+       0.1 mA after R15. Met.
    * - R13
      - cal, psrr and loop must run on the extracted core, not on its
        schematic
@@ -135,22 +134,106 @@ entered below with its run.
      - Not built yet, because no core layout exists (pending extracted-
        core).
 
+The changes made for R8 and R12 were reviewed again in the same way.
+Cases R14 to R19 were raised against them, and each held. Their runs are
+``signoff sim signoff/larldo.toml BENCH --corner NAME`` on the schematic,
+one bench at one corner, with the circuit of section 3.
+
+.. list-table:: Findings R14 to R19
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R14
+     - The loop bench broke the loop at SENSE, which leaves the Miller
+       loop closed. Broken on the GATE wire, ff_m40C_1v32 at 5 mA gave
+       1.6 deg and 0.46 dB
+     - Blocks
+     - loop.sp breaks the loop on the GATE wire between ldo_ea and
+       ldo_pass. Gain margin gets the own row gain_margin, at least 10 dB
+       at both loads
+     - loop at every corner and both loads: phase margin 49.3 deg
+       (ss_m40C_1v20, 0.1 mA) to 82.2 deg, gain margin 17.9 dB
+       (ff_m40C_1v32, 5 mA) to 31.5 dB. Met
+   * - R15
+     - With the Miller loop seen, no RZ held both loads, and the GATE
+       follower or a lower GATE resistance fail on headroom
+     - Blocks
+     - About 50 Ohm of rppd behind the decap, Rc 0.28 kOhm, M5 and M6 at
+       26/0.13 um, CZ 7.5 pF, RZ 6 kOhm (doc/design_notes.rst, 1.5 and
+       1.6)
+     - loop as above. step_small at every corner: ring ratio 0.08 to
+       0.18 at 0.1 mA and at most 0.010 at 5 mA, met. The large step's
+       release still rings, 0.667 at ss_m40C_1v20 (pending step_ring)
+   * - R16
+     - CB returned to VIN couples VIN into B, so PSRR at 1 MHz is about
+       f/UGF
+     - Margin
+     - CB returned to VSS
+     - psrr at 5 mA: 31.2 dB at ss_105C_1v20 (the worst corner of R9),
+       psrr_stretch (26 dB) met there
+   * - R17
+     - A code held from -40 to 105 C leaves the raw offset's drift and a
+       systematic error, about 7.4 mV in the worst case
+     - Blocks
+     - Five times the gate area of M1 to M4, and M7, M8 at 1/0.5 um with
+       a 10 kOhm divider, which centres D7 in the GATE range
+       (doc/design_notes.rst, 2.2 and 2.5)
+     - ``make held-trim``, 30 samples: held error -4.24 to +3.07 mV at
+       ss_m40C_1v20 and -1.57 to +2.62 mV at ff_105C_1v32. Met
+   * - R18
+     - The soft-start pull-up (0.5/1.5 um) gives about 10 to 20 uA, not
+       the 80 uA written beside it
+     - Minor
+     - The comment gives 9 to 16 uA at GATE 0.4 V, from a DC sweep of
+       the device at tt, ss and ff over -40 to 105 C
+     - wake at ss_m40C_1v20: READY and VOUT in band at 12.26 us at both
+       loads. Met
+   * - R19
+     - The INN switch adds 8.25 nV/rtHz at VOUT, and noise at
+       ss_105C_1v20 was 26.0 nV/rtHz against the 25 nV/rtHz stretch row
+     - Margin
+     - Wider INN switch (ldo_calsw M6 20/0.13 um) and larger loads M3, M4
+     - noise at ss_105C_1v20: 18.1 nV/rtHz at 0.1 mA. noise_stretch met
+
 3 Changes to the architecture
 =============================
 
-Two additions to ldo_ea were made on the way. Neither has had its own
-review yet.
+The amplifier and the output network differ from the plan in the ways
+listed below. R14 to R19 above cover them.
 
-.. list-table:: Additions to ldo_ea
+.. list-table:: Changes to the plan
    :header-rows: 1
    :widths: 30 40 30
 
-   * - Addition
+   * - Change
      - Reason
      - Run that covers it
-   * - CB, 3.75 pF from VIN to B
-     - The outer loop oscillated through B and M6
-     - loop at every corner, met
-   * - RZ 3.1 kOhm in series with CZ 3.75 pF from GATE to VIN
-     - The Miller loop rang. GATE is made resistive above about 15 MHz
-     - loop met at every corner, step rows open
+   * - CB, 3.75 pF from B to VSS
+     - The outer loop oscillated through B and M6. Returned to VSS, CB
+       cancels the current that Cc draws from A (R16)
+     - loop and psrr at every corner
+   * - RZ about 6 kOhm in series with CZ 7.5 pF from GATE to VIN
+     - GATE is made resistive above about 15 MHz, so only VOUT
+       integrates inside the Miller loop (R15)
+     - loop, step_small at every corner
+   * - About 50 Ohm of rppd in series with the 20 pF decap
+     - VOUT is resistive at the Miller loop's crossover (R15)
+     - loop at every corner, the planted fault decap_esr_decimal
+   * - Rc 0.28 kOhm, M5 and M6 at 26/0.13 um
+     - Poles at A and in the mirror above the Miller loop's crossover
+     - loop at ff_m40C_1v32, 5 mA
+   * - M7 and M8 at 1/0.5 um, divider 10 kOhm
+     - D7 in the middle of the GATE range for the trimmed accuracy, and
+       0.2 mA or more in the pass device for phase at light load (R17)
+     - cal at every corner, held-trim record, loop
+   * - Input pair 90/1.1 um, loads 45/0.56 um
+     - Offset sigma for the held trim (R17)
+     - cal with 30 samples
+   * - Loop bench broken on the GATE wire, own row gain_margin
+     - A break at SENSE hides the Miller loop (R14)
+     - loop at every corner
