@@ -40,6 +40,10 @@ SOFT_TIME = 4e-6
 SETTLE_TIME = 4e-6
 SETTLE_AVERAGE = 0.5e-6
 
+# first-stage outputs for the static search, as nets of the top wiring
+PROBE_A = "xdut.xcore.a"
+PROBE_B = "xdut.xcore.b"
+
 ERROR_PATTERNS = re.compile(r"^\s*error\b|aborted|timestep too small", re.IGNORECASE)
 
 
@@ -176,6 +180,32 @@ def search_control(vdd):
     return lines
 
 
+def static_control(probe_a, probe_b):
+    """The same search on .op with the loop held open, A against B."""
+    lines = ["* static search, A against B at DC"]
+    lines += [f"let static{bit} = 0" for bit in BITS]
+    lines += [_alter(f"{name}_{stage}", 1) for name in ("en", "cal") for stage in ("level", "final")]
+    lines += [_alter(f"{name}_{stage}", 0) for name in ("strobe",) for stage in ("level", "final")]
+    lines += [_alter(f"soft_{stage}", 0) for stage in ("level", "middle", "final")]
+    for bit in BITS:
+        levels = [f"$&static{other}" if other > bit else int(other == bit) for other in BITS]
+        lines += [""] + _code_lines("previous", levels) + _code_lines("trial", levels)
+        lines += [
+            "reset",
+            "op",
+            f"let static_diff{bit} = v({probe_a}) - v({probe_b})",
+            f"if static_diff{bit} > 0",
+            f"  let static{bit} = 0",
+            "else",
+            f"  let static{bit} = 1",
+            "end",
+            f'echo "cal_static {bit} $&static_diff{bit} $&static{bit} $curplot"',
+            "destroy all",
+        ]
+    lines.append('echo "cal_static_code ' + " ".join(f"$&static{bit}" for bit in BITS) + '"')
+    return lines
+
+
 def check_control(label, levels, temperatures, settle, move_temp):
     """Closed-loop VOUT at every supply and load, for one held code."""
     lines = []
@@ -214,11 +244,12 @@ def check_sets(temp):
             ("held", "held_error_mv", other_temperatures(temp), True))
 
 
-def control(vdd, temp, settle):
+def control(vdd, temp, settle, probe_a=PROBE_A, probe_b=PROBE_B):
     found = [f"$&kept{bit}" for bit in BITS]
     reset_levels = [(RESET_CODE >> bit) & 1 for bit in BITS]
     lines = [".control", "set num_threads=1"]
     lines += search_control(vdd)
+    lines += static_control(probe_a, probe_b)
     for label, _, temperatures, move_temp in check_sets(temp):
         levels = reset_levels if label == "untrimmed" else found
         lines += check_control(label, levels, temperatures, settle, move_temp)
@@ -258,6 +289,8 @@ def parse_log(text, vdd, temp, settle):
 
     decisions = []
     code_bits = None
+    statics = []
+    static_bits = None
     errors = {}
     done = False
     for line in text.splitlines():
@@ -275,6 +308,19 @@ def parse_log(text, vdd, temp, settle):
             if len(fields) != 6:
                 raise CalError(f"garbled line: {line.strip()}")
             code_bits = [int(_number(field, "code bit")) for field in fields[1:]]
+        elif fields[0] == "cal_static":
+            if len(fields) != 5:
+                raise CalError(f"garbled line: {line.strip()}")
+            bit = int(_number(fields[1], "static bit"))
+            diff = _number(fields[2], f"A - B of static bit {bit}")
+            kept = int(_number(fields[3], f"static decision of bit {bit}"))
+            if not fields[4].startswith("op"):
+                raise CalError(f"static bit {bit} came from plot {fields[4]}, so the op failed")
+            statics.append((bit, diff, kept))
+        elif fields[0] == "cal_static_code":
+            if len(fields) != 6:
+                raise CalError(f"garbled line: {line.strip()}")
+            static_bits = [int(_number(field, "static code bit")) for field in fields[1:]]
         elif fields[0] == "cal_error":
             if len(fields) != 7:
                 raise CalError(f"garbled line: {line.strip()}")
@@ -299,8 +345,19 @@ def parse_log(text, vdd, temp, settle):
         raise CalError("final code line missing or not the decisions")
     code = int("".join(str(bit) for bit in code_bits), 2)
 
+    # static search
+    if [bit for bit, _, _ in statics] != list(BITS):
+        raise CalError(f"static decisions for bits {[bit for bit, _, _ in statics]}, expected 4 to 0")
+    for bit, diff, kept in statics:
+        if kept != int(diff <= 0):
+            raise CalError(f"static bit {bit} kept {kept} with A - B at {diff:.4g} V")
+    if static_bits is None or static_bits != [kept for _, _, kept in statics]:
+        raise CalError("static code line missing or not the static decisions")
+    static_code = int("".join(str(bit) for bit in static_bits), 2)
+
     # closed-loop checks
-    figures = {"code": code}
+    figures = {"code": code, "code_slip": code - static_code,
+               "static_margin_mv": min(abs(diff) for _, diff, _ in statics) * 1e3}
     table = []
     for label, figure, temperatures, _ in check_sets(temp):
         values = []
@@ -315,7 +372,7 @@ def parse_log(text, vdd, temp, settle):
         figures[figure] = worst(values)
     if not done:
         raise CalError("the run stopped before its end")
-    return decisions, figures, table
+    return decisions, statics, figures, table
 
 
 # ----------------------------------------------------------------------------
@@ -369,7 +426,7 @@ def main(argv=None):
             handle.write(run.stderr)
         if run.returncode != 0:
             raise CalError(f"ngspice exited with {run.returncode}, see {LOG_NAME}")
-        decisions, figures, table = parse_log(run.stdout + run.stderr, vdd, temp, args.settle)
+        decisions, statics, figures, table = parse_log(run.stdout + run.stderr, vdd, temp, args.settle)
     except (CalError, OSError) as error:
         print(f"cal: {error}", file=sys.stderr)
         return 1
@@ -381,9 +438,13 @@ def main(argv=None):
         print(f"bit {bit}: trial {trial:05b}, CMP {cmp_v:.3f} V, {'kept' if kept else 'cleared'}")
         if not kept:
             trial &= ~(1 << bit)
+    for bit, diff, kept in statics:
+        print(f"static bit {bit}: A - B {diff * 1e3:+.3f} mV, {'kept' if kept else 'cleared'}")
     for label, check_temp, supply, load, error in table:
         print(f"{label:<9} {check_temp:5g} C  {supply:.2f} V  {load * 1e3:3.1f} mA  {error:+8.3f} mV")
     print(f"code = {figures['code']}")
+    print(f"code_slip = {figures['code_slip']}")
+    print(f"static_margin_mv = {figures['static_margin_mv']:.4f}")
     print(f"error_mv = {figures['error_mv']:.4f}")
     print(f"untrimmed_mv = {figures['untrimmed_mv']:.4f}")
     print(f"held_error_mv = {figures['held_error_mv']:.4f}")

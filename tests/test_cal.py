@@ -83,6 +83,27 @@ def test_search_finds_threshold_code(standin_run):
     assert "bit 1: trial 01110" in result.stdout and "bit 0: trial 01101" in result.stdout
 
 
+def test_static_search_agrees(standin_run):
+    _, _, result = standin_run
+    printed = figures(result.stdout)
+    # A - B at the five trials is +1.25, -2.75, -0.75, +0.25, -0.25 mV
+    assert printed["code_slip"] == 0
+    assert printed["static_margin_mv"] == pytest.approx(0.25, abs=0.01)
+    assert "static bit 1: A - B +0.250 mV, cleared" in result.stdout
+
+
+@pytest.mark.parametrize("static, slip, margin", [(11.5, 2, 0.25), (15.5, -2, 0.25), (13.8, 0, 0.1)])
+def test_static_search_slip_and_sign(tmp_path, static, slip, margin):
+    _, env = run_folder(tmp_path)
+    top = standin_variant(tmp_path, static=static)
+    result = run_script("cal.py", "--top", top, env=env)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert printed["code"] == 13
+    assert printed["code_slip"] == slip
+    assert printed["static_margin_mv"] == pytest.approx(margin, abs=0.01)
+
+
 def test_errors_and_signs(standin_run):
     _, _, result = standin_run
     printed = figures(result.stdout)
@@ -154,12 +175,21 @@ def _flip_decision(log):
     return re.sub(r"^cal_bit 3 (\S+) 1", r"cal_bit 3 \1 0", log, flags=re.MULTILINE)
 
 
+def _flip_static(log):
+    return re.sub(r"^cal_static 3 (\S+) 1", r"cal_static 3 \1 0", log, flags=re.MULTILINE)
+
+
+def _failed_static_op(log):
+    return re.sub(r"^(cal_static 2 \S+ \S+) op\S*", r"\1 const", log, flags=re.MULTILINE)
+
+
 def _failed_op(log):
     return re.sub(r"^(cal_error held -40 1\.2 0\.005 \S+) op1", r"\1 const", log, flags=re.MULTILINE)
 
 
 @pytest.mark.parametrize("damage", [
-    _drop_error_line, _garble_number, _flip_decision, _failed_op,
+    _drop_error_line, _garble_number, _flip_decision, _failed_op, _flip_static, _failed_static_op,
+    lambda log: re.sub(r"^cal_static_code .*\n", "", log, flags=re.MULTILINE),
     lambda log: log.replace("cal_done", ""),
     lambda log: log.replace("cal_bit 0", "cal_bit 9"),
     lambda log: log + "\nError: no such vector cmp_bit2\n",

@@ -5,8 +5,11 @@
 * a code of 14 or more and a closed-loop VOUT that is a known function of the
 * code, VIN, load and temperature. The code settles with a 400 ns time constant,
 * so a decision read before the second falling CLK edge gives a different code.
+* A and B of the core differ by 0.5 mV a code about standin_static, which the
+* static search reads.
 
 .param standin_threshold = 13.5
+.param standin_static    = 13.5
 .param standin_offset    = 0.7m
 .param standin_step      = 1.5m
 .param standin_line      = 0.02
@@ -25,6 +28,11 @@ Bcode code VSS V = 16 / (1 + exp(-40 * (v(T4, VSS) - v(VIN, VSS) / 2)))
 +                 + 1 / (1 + exp(-40 * (v(T0, VSS) - v(VIN, VSS) / 2)))
 Rcode code code_settled 100k
 Ccode code_settled VSS 4p
+
+* ----------------------------------------------------------------------------
+* First-stage outputs
+* ----------------------------------------------------------------------------
+Xcore code_settled VSS standin_core
 
 * ----------------------------------------------------------------------------
 * Latch, tracks while CLK is low and STROBE high, holds otherwise
@@ -48,3 +56,8 @@ Rsense SENSE VSS 1G
 Rbias IBIAS VSS 50k
 Rvref VREF VSS 1G
 .ends larldo_analog
+
+.subckt standin_core CODE VSS
+Ba A VSS V = 0.6 + 0.5m * (v(CODE, VSS) - standin_static)
+Bb B VSS V = 0.6
+.ends standin_core
