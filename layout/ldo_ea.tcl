@@ -60,10 +60,11 @@ proc place {name type x y params} {
 # MOS device: Metal2 strips on every diffusion stripe, gates joined on
 # Metal2 bars above and below. Returns {cx cy pitch nf w}.
 # The strips cover 80% of the finger, because full-length ones come within
-# 0.1 um of the gate bars (M2.b).
-proc mos {name type w l nf x y} {
+# 0.1 um of the gate bars (M2.b). On a 1 um finger even 80% leaves 0.19 um,
+# so such devices take 70%.
+proc mos {name type w l nf x y {cover 80}} {
     set cell [place $name $type $x $y [list w $w l $l nf $nf conn_gates 1 \
-        viasrc 80 viadrn 80]]
+        viasrc $cover viadrn $cover]]
     lassign [lrange $cell 1 4] x1 y1 x2 y2
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] \
         [expr {$l + 0.38}] $nf $w]
@@ -85,6 +86,15 @@ proc strap {device stripes y1 y2} {
     }
     rect metal3 [expr {[stripe $device 0] - 0.15}] [expr {$cy + $y1}] \
         [expr {[stripe $device $nf] + 0.15}] [expr {$cy + $y2}]
+}
+
+# Via2 on one stripe of a 1 um finger, between y1 and y2 from its centre.
+# The strip is too short for the cut's 0.05 um endcap, so a 0.3 um wide
+# Metal2 pad gives it at the sides instead.
+proc pad {device index y1 y2} {
+    lassign $device cx cy
+    set x [stripe $device $index]
+    rect via2 [expr {$x - 0.15}] [expr {$cy + $y1}] [expr {$x + 0.15}] [expr {$cy + $y2}]
 }
 
 proc even {nf} {
@@ -149,17 +159,23 @@ set y3 21.5
 # ----------------------------------------------------------------------------
 # Row 1: M7 and M8 side by side, tail
 # ----------------------------------------------------------------------------
-set dm7a [mos XD7A sg13_lv_nmos 4 0.35 1  2.0  $y1]
-set m7   [mos XM7  sg13_lv_nmos 4 0.35 2  3.43 $y1]
-set m8   [mos XM8  sg13_lv_nmos 4 0.35 2  5.59 $y1]
-set dm8b [mos XD8B sg13_lv_nmos 4 0.35 1  7.75 $y1]
-set mt   [mos XMT  sg13_lv_nmos 4 2    10 16.0 $y1]
+# M7 and M8 are centred under the D7 and GATE risers, whose places row 3
+# fixes.
+set dm7a [mos XD7A sg13_lv_nmos 1 0.5  1  2.505 $y1 70]
+set m7   [mos XM7  sg13_lv_nmos 1 0.5  1  4.085 $y1 70]
+set m8   [mos XM8  sg13_lv_nmos 1 0.5  1  6.41  $y1 70]
+set dm8b [mos XD8B sg13_lv_nmos 1 0.5  1  7.99  $y1 70]
+set mt   [mos XMT  sg13_lv_nmos 4 2    10 16.0  $y1]
 
+# drains strapped up over the top gate bar, sources onto the VSS wire below
 foreach device [list $m7 $m8] {
-    strap $device {1} 0.15 1.4
-    strap $device {0 2} -1.4 -0.15
+    lassign $device cx cy
+    pad $device 1 0.155 0.355
+    pad $device 0 -0.355 -0.155
+    rect metal3 [expr {[stripe $device 0] - 0.15}] [expr {$cy + 0.15}] \
+        [expr {[stripe $device 1] + 0.15}] [expr {[gate_y $device 1] + 0.2}]
 }
-foreach device [list $dm7a $dm8b] { dummy $device -1.4 -0.15 }
+foreach device [list $dm7a $dm8b] { dummy $device -0.45 -0.15 }
 strap $mt [odd 10] 0.15 1.4
 strap $mt [even 10] -1.4 -0.15
 
@@ -172,7 +188,7 @@ foreach device [list $dm7a $m7 $m8 $dm8b $mt] {
 
 # M7 and M8 gates joined to D7 on the top bars
 rect metal2 [expr {[stripe $m7 0] - 0.1}] [expr {[gate_y $m7 1] - 0.145}] \
-    [expr {[stripe $m8 2] + 0.1}] [expr {[gate_y $m7 1] + 0.145}]
+    [expr {[stripe $m8 1] + 0.1}] [expr {[gate_y $m7 1] + 0.145}]
 
 # ----------------------------------------------------------------------------
 # Row 2: input pair, common centroid
@@ -271,20 +287,19 @@ foreach x {39.5 50.0} {
 # ----------------------------------------------------------------------------
 # Second stage: D7 and GATE
 # ----------------------------------------------------------------------------
-set cy1 [lindex $m7 1]
-set d7_x [finger $m7 1]
-riser $d7_x [expr {$cy1 + 0.775}] [expr {$cy3 - 0.84}]
-via3 $d7_x [expr {$cy1 + 0.775}]
-barvia $d7_x [gate_y $m7 1]
-via3 $d7_x [gate_y $m7 1]
+# The M7 drain strap covers its gate bar, so one via stack takes D7 up.
+set bar1 [gate_y $m7 1]
+set d7_x [finger $m7 0]
+riser $d7_x $bar1 [expr {$cy3 - 0.84}]
+barvia $d7_x $bar1
+via3 $d7_x $bar1
 via3 $d7_x [expr {$cy3 - 0.84}]
 
 set gate_x 7.0
 set gate_y1 8.3
 set gate_y2 9.3
-rect metal4 [expr {$gate_x - 0.5}] [expr {$cy1 + 0.775}] \
-    [expr {$gate_x + 0.5}] [expr {$cy3 - 0.84}]
-via3 $gate_x [expr {$cy1 + 0.775}]
+rect metal4 [expr {$gate_x - 0.5}] $bar1 [expr {$gate_x + 0.5}] [expr {$cy3 - 0.84}]
+via3 $gate_x $bar1
 via3 $gate_x [expr {$cy3 - 0.84}]
 via3 $gate_x [expr {($gate_y1 + $gate_y2) / 2.0}]
 
