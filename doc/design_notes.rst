@@ -404,22 +404,28 @@ The matched devices are placed as follows.
    M3, M4      one 18-finger device with shared gate and source, drains
                alternating A and B, a 2-finger dummy on VIN at each end
    M5, M6      side by side, a dummy on VIN at each end
-   M7, M8      side by side, a dummy on VSS at each end
+   M7, M8      side by side under the D7 and GATE risers, 1.1 um apart,
+               a dummy on VSS at each end
    RA, RB      side by side, 100 um long, A and B ends next to the pair
    ==========  ==============================================================
 
 Nine fingers a side leave the loads no exact common centroid in one row.
 The drains are interdigitated so that the centroids of M3 and M4 lie
 0.11 finger pitch (0.1 um) apart. Every part of an N+ area outside the
-well lies within 16 um of the VSS tap strip, against 20 um for LU.b.
-This was measured once on the built GDS with a scratch KLayout script,
-which is not committed. The resistors' guard rings are
-tied to the VSS strip on Metal1. GATE runs 18 um on a 1 um Metal4 wire
-from M8 to M6 and on a 1 um Metal3 wire to RZ. VOUT is the TopMetal1
-plate of CC itself.
+well lies within 15.4 um of the VSS tap strip, against 20 um for LU.b,
+and the wide-line spacing rules hold (``make layout-rules``). The
+resistors' guard rings are tied to the VSS strip on Metal1. GATE runs
+19 um on a 1 um Metal4 wire from M8 to M6 and on a 1 um Metal3 wire to
+RZ. VOUT is the TopMetal1 plate of CC itself.
+
+M7 and M8 are single fingers of 1/0.5 um. Each drain and source takes
+one Via2, and the drain straps reach over the top gate bars, so the
+drain and gate of M7 meet on Metal3 under the D7 riser. The two devices
+stand 1.1 um apart, because each sits under its own riser and the
+risers keep the places that row 3 gives them.
 
 ``signoff run signoff/ldo_ea.toml`` ends in SIGNOFF PASS: no DRC
-violation, 16 devices and 9 ports matched, 375.7 fF of extracted wiring,
+violation, 16 devices and 9 ports matched, 372.2 fF of extracted wiring,
 and an area of 18202 um2. Its row is the open-loop DC gain from INP to
 GATE (benches/ea.sp), read on the extracted layout where the pass
 current equals the load. The table gives it with the input shift from
@@ -430,23 +436,27 @@ VREF at that point.
    ==============  =============  =============  ==============  ==============
    Corner          gain 0.1 mA    gain 5 mA      input 0.1 mA    input 5 mA
    ==============  =============  =============  ==============  ==============
-   tt_27C_1v26     42.9 dB        42.8 dB        -3.34 mV        -1.06 mV
-   ss_m40C_1v20    45.5 dB        44.5 dB        -1.43 mV        +0.26 mV
-   ss_105C_1v20    40.6 dB        40.1 dB        -3.86 mV        -0.18 mV
-   ff_m40C_1v32    45.0 dB        45.3 dB        -3.07 mV        -1.55 mV
-   ff_105C_1v32    39.5 dB        41.4 dB        -6.25 mV        -3.12 mV
+   tt_27C_1v26     44.9 dB        45.1 dB        -1.31 mV        +0.48 mV
+   ss_m40C_1v20    47.4 dB        47.1 dB        -0.56 mV        +0.74 mV
+   ss_105C_1v20    43.0 dB        42.0 dB        -1.07 mV        +1.72 mV
+   ff_m40C_1v32    46.7 dB        47.2 dB        -1.57 mV        -0.33 mV
+   ff_105C_1v32    41.1 dB        43.0 dB        -2.57 mV        +0.02 mV
    ==============  =============  =============  ==============  ==============
 
-The schematic gives the same gains within 0.01 dB. The row's limit is
-38 dB. GATE moves by up to 390 mV between 0.1 and 5 mA (ss_105C_1v20),
-and below 37.2 dB that swing, divided by the gain and the feedback factor
-of 0.9, would move VOUT by the whole 6 mV accuracy window.
+The schematic gives the same gains within 0.01 dB (``signoff sim
+signoff/ldo_ea.toml ea --schematic``). With M7 and M8 at 8/0.35 um the
+worst gain was 39.5 dB at ff_105C_1v32 and 0.1 mA. The row's limit is
+38 dB. GATE moves by up to 390 mV between 0.1 and 5 mA (ss_105C_1v20,
+also with the present mirror), and below 37.2 dB that swing, divided by
+the gain and the feedback factor of 0.9, would move VOUT by the whole
+6 mV accuracy window.
 
 With the extracted amplifier in signoff/larldo.toml, the regulator's loop
 and step_small benches give the figures below (``signoff sim`` at one
-corner each, every other block still its schematic). The schematic
-columns are the same benches on the circuit before this layout, with
-its estimated wire loads.
+corner each, every other block still its schematic, divider at
+10 kOhm). The schematic columns are the same benches on a scratch copy
+of the present schematic with the estimated wire loads that it had
+before the layout, which reproduces the loop figures of section 2.5.
 
 .. table:: Regulator loop with the extracted amplifier
 
@@ -454,15 +464,24 @@ its estimated wire loads.
    Corner          load    pm_deg      gm_db, ring  pm_deg      gm_db, ring
                            extracted   extracted    schematic   schematic
    ==============  ======  ==========  ===========  ==========  ===========
-   ff_m40C_1v32    0.1 mA  55.3        26.7 dB      56.8        27.2 dB
-   ff_m40C_1v32    5 mA    61.1        15.0 dB      63.7        15.7 dB
-   ss_m40C_1v20    0.1 mA  47.8        ring 0.215   49.4        ring 0.202
-   ss_m40C_1v20    5 mA    74.1        ring 0.009
+   ff_m40C_1v32    0.1 mA  51.7        26.7 dB      54.1        28.0 dB
+   ff_m40C_1v32    5 mA    56.6        16.2 dB      61.8        17.9 dB
+   ss_m40C_1v20    0.1 mA  47.0        ring 0.193   49.3        ring 0.183
+   ss_m40C_1v20    5 mA    68.6        ring 0.008   72.4        ring 0.008
    ==============  ======  ==========  ===========  ==========  ===========
 
-The extracted wiring costs 1.5 to 2.6 degrees of phase margin. The
-ss_m40C_1v20 margin at 0.1 mA keeps 2.8 degrees above the 45 degree row,
-and its ring ratio 0.035 below the 0.25 row.
+The extracted wiring costs 2.3 to 5.2 degrees of phase margin, against
+1.5 to 2.6 degrees with the old mirror and divider. The schematic as it
+stands, without wire loads (``--schematic``), gives 50.7 and 73.3 degrees
+at ss_m40C_1v20 and 55.5 and 62.4 degrees at ff_m40C_1v32. Most of the
+loss is the 13.6 fF of wiring on D7 (16.1 fF with M7 and M8 at
+8/0.35 um, 8.3 fF of it to VIN in both). A scratch run of the loop bench on the extracted
+netlist with that capacitance taken out gives 49.0 and 72.9 degrees at
+ss_m40C_1v20 and 53.7 and 62.4 degrees at ff_m40C_1v32. M7 has a W/L
+of 2 instead of 23 at the same current, so the same capacitance puts
+the mirror pole at D7 lower. The ss_m40C_1v20 margin at 0.1 mA keeps
+2.0 degrees above the 45 degree row, and its ring ratio 0.057 below the
+0.25 row.
 
 The following failures were met while drawing.
 
@@ -483,12 +502,17 @@ The following failures were met while drawing.
 - M5 and M6 need 26 um in six fingers, which is off the 5 nm grid. They
   are drawn at 4.335 um a finger, and Magic extracts 4.34 um (26.04 um in
   all, within the 1% of LVS).
+- On the 1 um fingers of M7 and M8 the generator's 80% strips end
+  0.19 um from the gate bars, against 0.21 um for M2.b, as its output
+  showed before any DRC run. Those devices take 70% strips. The strip is
+  then too short to give a Via2 its 0.05 um endcap, so each cut sits on a
+  0.3 um wide Metal2 pad that gives the endcap at the sides.
 
 The gain falls short of the 60 dB first expected for the amplifier. The
-60 dB of the plan is a loop gain, and the loop bench prints a DC loop
-gain of only 50.9 dB at ss_m40C_1v20 and 5 mA, where the pass device runs
-near triode. The input shift between 0.1 and 5 mA in the table above is
-1.5 to 3.7 mV, or 1.7 to 4.1 mV at VOUT, against the 1.0 mV that the
-accuracy budget gives load regulation. The sizes are left as they are.
-More gain needs a longer M6 and M8 or a cascode, which moves the GATE
-pole and the stability work of section 1.
+60 dB of the budget is a loop gain, and the loop bench prints a DC loop
+gain of only 53.3 dB at ss_m40C_1v20 and 5 mA (extracted amplifier),
+where the pass device runs near triode. The input shift between 0.1 and
+5 mA in the table above is 1.2 to 2.8 mV, or 1.4 to 3.1 mV at VOUT,
+against the 1.0 mV that the accuracy budget gives load regulation. The
+sizes are left as they are. More gain needs a longer M6 and M8 or a
+cascode, which moves the GATE pole and the stability work of section 1.
