@@ -330,6 +330,20 @@ degrees at 5 mA at the corners run (ss_m40C_1v20, ff_m40C_1v32,
 ff_105C_1v32), headroom at ss_105C_1v20 is 397 mV, iq at tt_27C_1v26 is
 254.6 uA and PSRR at ss_105C_1v20 is 31.2 dB.
 
+2.6 Decisions near a threshold
+------------------------------
+
+No bench source can place an input offset inside the pair without
+standing between blocks, so the mismatch samples serve instead. After the
+transient search, cal.py runs the same search on .op with CAL high and the
+loop held open, comparing A with B, and prints the found code less the
+static code (code_slip) and the smallest A - B among the five static
+trials (static_margin_mv). A decision taken before A settles, or a latch
+offset larger than the residual, shows as a slip. With ``--corner
+ss_105C_1v20`` and ldo_ea extracted, the 30 samples came within 0.29 to
+6.34 mV (A - B) of a threshold and slipped by -1 to +1 code. The own rows
+hold the slip to one code either way.
+
 3 Latch
 =======
 

@@ -36,9 +36,12 @@ all five corners, unless a row says otherwise.
      - Margin
      - Two clock cycles a bit, decision on the second falling edge, READY
        at 12 us
-     - cal at every corner prints code 15 with no mismatch. The run with
-       an offset placed near a decision threshold is not run yet (pending
-       cal-threshold).
+     - cal repeats the search on .op with the loop held open and prints
+       the found code less the static one (own rows search_slip and
+       search_slip_mismatch, at most one code) and the smallest A - B of
+       the static search. At ss_105C_1v20 with ldo_ea extracted, 30
+       samples come within 0.29 to 6.34 mV of a threshold and slip by -1
+       to +1 code, nominal 0. Met.
    * - R3
      - 5-bit range and step cannot both hold from cold to hot
      - Margin
