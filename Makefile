@@ -15,7 +15,7 @@ WAKE_CORNER := tt_27C_1v26
 WAKE_LOAD   := 5m
 WAKE_RUN    := $(BUILD)/signoff/larldo.sim.wake/spec/wake/$(WAKE_CORNER)_iload_$(WAKE_LOAD)
 
-.PHONY: all rtl layout venv test test-python test-rtl wake signoff clean
+.PHONY: all rtl layout layout-png venv test test-python test-rtl wake signoff clean
 
 all: rtl
 
@@ -42,11 +42,18 @@ $(COSIM): $(SAR_RTL) rtl/larldo_sar_cosim.sv
 # Drawn blocks, one Magic script each
 # ----------------------------------------------------------------------------
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/ldo_*.tcl)))
+KLAYOUT_ENV  := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
 layout: $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 
-$(BUILD)/gds/%.gds: layout/%.tcl layout/build.sh
-	layout/build.sh $* $@
+$(BUILD)/gds/%.gds: layout/%.tcl layout/build.sh layout/extblock.py | venv
+	$(KLAYOUT_ENV) layout/build.sh $* $@
+
+# Small committed views of the drawn blocks, made from their GDS
+layout-png: $(LAYOUT_CELLS:%=doc/%_layout.png)
+
+doc/%_layout.png: $(BUILD)/gds/%.gds layout/plot_gds.py | venv
+	$(VENV)/bin/python layout/plot_gds.py $< $@
 
 # ----------------------------------------------------------------------------
 # Tests

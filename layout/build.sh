@@ -26,3 +26,5 @@ if [ ! -s "$gds" ]; then
     echo "build.sh: Magic wrote no GDS for $cell, see $work/magic.log" >&2
     exit 1
 fi
+
+python3 "$root/layout/extblock.py" "$gds"

@@ -71,19 +71,4 @@ XMQ8  QB    Q       VIN   VIN  sg13_lv_pmos  w=1u     l=0.13u
 XMO1  OUT   QB      VSS   VSS  sg13_lv_nmos  w=0.74u  l=0.13u
 XMO2  OUT   QB      VIN   VIN  sg13_lv_pmos  w=1.12u  l=0.13u
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-XC1   TAIL  VSS  cparasitic  c=3f
-XC2   XA    VSS  cparasitic  c=1.5f
-XC3   XB    VSS  cparasitic  c=1.5f
-XC4   DA    VSS  cparasitic  c=2f
-XC5   DB    VSS  cparasitic  c=2f
-XC6   ENB   VSS  cparasitic  c=3f
-XC7   CLKB  VSS  cparasitic  c=1f
-XC8   SETB  VSS  cparasitic  c=1f
-XC9   RSTB  VSS  cparasitic  c=1f
-XC10  Q     VSS  cparasitic  c=1f
-XC11  QB    VSS  cparasitic  c=1f
-
 .ends ldo_latch
