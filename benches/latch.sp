@@ -106,8 +106,10 @@ repeat 3
   if t_out_fall lt t_clk_fall
     let t_clk_fall = t_clk_fall - 500n
   end
+  * A wrong or missing decision counts as the whole 1 us window, so that no
+  * delay row can pass on a latch that never settles.
   let decided = (t_out_rise gt 0) & (t_out_fall gt 0)
-  let t_ns = 0
+  let t_ns = 1000
   if decided
     let t_rise_ns = (t_out_rise - t_clk_rise)*1e9
     let t_fall_ns = (t_out_fall - t_clk_fall)*1e9
