@@ -198,6 +198,133 @@ wrong, 250 ns after the flip, and the next one right. The search gives
 A and B 750 ns before the decision that counts, so the bench now flips
 its inputs 750 ns ahead of the decisions it judges.
 
+3.4 Layout
+----------
+
+The latch is drawn by layout/ldo_latch.tcl from the kit's Magic device
+generators and built by ``make layout`` (layout/build.sh). The transistors
+stand in six rows, PMOS in one well above NMOS. Drain and source columns
+run down in Metal1 to Metal2 tracks in the channel below their row, gates
+run up to the channel above, and Metal3 joins tie the tracks of a net
+together. The core is mirror symmetric about its centre with the A and B
+sides swapped, because the offset moves by about 1.5 mV for each fF of
+imbalance on DA or DB (3.5).
+
+The input pair is a cross-quad. XM1 and XM2 are each drawn as two halves
+of two 3 um fingers, A over B on the left and B over A on the right, with
+a dummy of the same finger at both ends of both rows. The cross-coupled
+pairs XM3 and XM4, XM5 and XM6 stand side by side in mirror with a dummy
+at each end. The output inverters XMA and XMB stand in mirror beside them,
+and the clock inverter, the ENB gate, the SR latch and the output driver
+are placed to the right of the core. Each 120 um rppd of the input filters
+is drawn as four straight segments of 30 um under the two cap_cmim plates,
+and LVS merges them in series.
+
+A p-tap strip under the VSS rail runs along the bottom of the cell, and
+an n-tap strip under the VIN rail along the top, with n-tap columns at
+both sides of the core and at the end of the well. The N+ area farthest
+from a p-tap lies 7.6 um away against the 20 um of LU.b
+(``layout/rules.py build/gds/ldo_latch.gds``).
+
+The ports are labelled on metal in the top cell, as listed below.
+
+.. table:: Ports of the drawn latch
+
+   ======  ======  ==============================================
+   Port    Layer   Place
+   ======  ======  ==============================================
+   VIN     Metal1  rail along the top of the cell
+   VSS     Metal1  rail along the bottom of the cell
+   INA     Metal1  top head of the rightmost rppd segment
+   INB     Metal1  top head of the leftmost rppd segment
+   CLK     Metal3  join at x = 9.3 um
+   STROBE  Metal3  join at x = 12.9 um
+   OUT     Metal3  join at x = 18.8 um
+   ======  ======  ==============================================
+
+``signoff run signoff/ldo_latch.toml`` passes with no DRC error and an
+LVS match. The cell covers 2175 um2 and the extraction holds 189 fF of
+wiring. The results of that run, on the extracted layout, are given below
+beside the schematic without wire loads
+(``signoff sim signoff/ldo_latch.toml latch --schematic``).
+
+.. table:: Latch bench, extracted layout against schematic
+
+   ============  ==================  ================  =================
+   Corner        Decides at +-1 mV   Delay, layout     Delay, schematic
+   ============  ==================  ================  =================
+   tt_27C_1v26   yes                 17.7 ns           10.0 ns
+   ss_m40C_1v20  yes                 29.2 ns           15.7 ns
+   ss_105C_1v20  yes                 13.4 ns           7.1 ns
+   ff_m40C_1v32  yes                 27.6 ns           16.6 ns
+   ff_105C_1v32  yes                 13.6 ns           7.8 ns
+   ============  ==================  ================  =================
+
+The delay is the worst of the three common modes, and the row holds it to
+the 250 ns between the CLK fall and the SAR's read at the 2 MHz clock.
+
+The margin of the decision was looked at with a scratch copy of latch.sp
+that holds one common mode and a smaller input, which is not committed.
+At +-0.75 mV the extracted layout decides right in 13 of the 15 cases of
+five corners and three common modes. The two misses are at the lowest
+common mode of ff_m40C_1v32 (789 mV) and ff_105C_1v32 (874 mV), where it
+answers low to +0.75 mV. At +-0.5 mV the schematic misses those same
+two cases, so the layout adds less than 0.5 mV to an offset the circuit
+already has there. Mismatch was not simulated on the layout.
+
+3.5 Offset of the first layout
+------------------------------
+
+The first drawing put the input pair in one row (A B B A) and the
+cross-coupled pairs in halves, also A B B A, with the joins where the
+tracks happened to end. LVS matched, but the latch bench on the extracted
+netlist gave the same decision for +1 mV and -1 mV at tt_27C_1v26, and a
+scan found the offset between 2 and 4 mV. The extraction gave DA 18.4 fF
+and DB 21.8 fF of wiring, and 3.4 fF added to DA in a copy of the netlist
+moved the offset by about 5 mV. An A B B A row cannot be routed in mirror,
+because XA always runs to the outer devices. The core was redrawn in
+mirror with the cross-quad pair, and each pair of tracks that must cross
+lies between two supply tracks. DA.g and DB.g cross in C2 in one order and
+in C3 in the other, and so do XA and XB in C1B and C2.
+
+3.6 Joins of unequal length
+---------------------------
+
+With the mirror core the latch still needed between 1 and 2 mV to answer
+high at a common mode of 712 mV at tt_27C_1v26. Averaging single pairs of coupling capacitors of
+the extracted netlist with their mirror partners showed that DA to XA
+alone was to blame, 2.953 fF against 2.878 fF for DB to XB. The Metal3 join
+of DA started one track higher than that of DB and ran 0.6 um further
+beside the join of XA. Every join of the core now runs as long as its
+mirror partner, which leaves 2.953 fF against 2.931 fF.
+
+3.7 ENB beside a filter output
+------------------------------
+
+Moving the filter outputs out of C1 into C0 put GA.exit next to the ENB
+track. The extraction gave 0.97 fF from ENB to GA against 0.41 fF to GB.
+The ENB edge at the start of each decision then pulled GA about 1.7 mV
+further than GB (0.56 fF times 1.26 V over 416 fF), and the latch gave one
+decision at every corner. A VIN track between them brings both to 0.2 fF.
+
+3.8 Resistors not seen by the extraction
+----------------------------------------
+
+Magic writes rppd without EXTBlock, and without it signoff's extraction
+finds no resistor. The first EXTBlock step drew the layer in the top cell
+over GatPoly only, and the extraction then found 32 short resistors at the
+heads and none in the bodies, because the body of an rppd is on PolyRes.
+layout/extblock.py now covers PolyRes with the heads that touch it, and
+writes the layer into the resistor's own cell, because Magic reads each
+cell of a GDS apart.
+
+3.9 Delay row met by a latch that never decides
+-----------------------------------------------
+
+latch.sp printed a delay of 0 ns when no decision came at a common mode,
+so the delay row of the first layout was met while the latch was stuck.
+An undecided or wrong run now counts as the whole 1 us window.
+
 4 Benches
 =========
 

@@ -1,12 +1,9 @@
 # ============================================================================
 # ldo_latch.tcl  -  StrongARM latch drawn from the kit's generators
 # ============================================================================
-# The transistors stand in six rows. Drain and source columns run down in
-# Metal1 to Metal2 tracks in the channel below their row, gates run up to the
-# channel above, and Metal3 joins tie the tracks of a net together. The core
-# is mirror symmetric about x = 0 with the A and B sides swapped, because
-# 1 fF of imbalance on DA or DB moves the offset by about 1.7 mV. Figures
-# are in um.
+# The core is mirror symmetric about x = 0 with the A and B sides swapped,
+# because 1 fF of imbalance on DA or DB moves the offset by about 1.5 mV.
+# Figures are in um.
 
 cellname create ldo_latch
 load ldo_latch
@@ -112,7 +109,11 @@ set transistors {
 # ----------------------------------------------------------------------------
 # Channels
 # ----------------------------------------------------------------------------
-# Rows and channels from the top, with the channel below and above each row
+# Drain and source columns run down in Metal1 to Metal2 tracks in the channel
+# below their row, gates run up to the channel above, and Metal3 joins tie
+# the tracks of a net together.
+
+# rows and channels from the top
 set floors {C0 P1 C1 P2A C1B P2B C2 P3 C3 N1 C4 N2 C5}
 array set channel_above {P1 C0  P2A C1  P2B C1B  P3 C2  N1 C3  N2 C4}
 array set channel_below {P1 C1  P2A C1B  P2B C2  P3 C3  N1 C4  N2 C5}
