@@ -53,7 +53,8 @@ The blocks and their files are listed in the table below.
 The table below gives the worst figure of each row over the five corners
 (tt_27C_1v26, ss_m40C_1v20, ss_105C_1v20, ff_m40C_1v32, ff_105C_1v32). All
 figures come from the schematic, in the run `signoff run
-signoff/larldo.toml`. No layout exists yet.
+signoff/larldo.toml`, taken before ldo_latch was drawn. The results of the
+drawn latch, from its extracted layout, are in doc/design_notes.rst, 3.4.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -111,7 +112,8 @@ signoff/larldo.limits.toml are a locked copy and are not edited here.
 ## 4 Use
 
 A machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its
-OSDI models, Icarus Verilog, GNU make, Python 3 with venv, and `signoff`.
+OSDI models, Icarus Verilog, Magic, GNU make, Python 3 with venv, and
+`signoff`.
 Both commands below make the Python environment in build/venv and build
 the SAR from source first.
 
@@ -123,6 +125,12 @@ build/wake_tt.png with VOUT, GATE and the trim code against time:
 The tests of the measurement scripts and the SAR testbenches run with:
 
     make test
+
+The drawn blocks are built from their Magic scripts into build/gds, and
+their views in doc/ (doc/ldo_latch_layout.png) are made again from the GDS
+with:
+
+    make layout layout-png
 
 CI runs `.ci/run`, which installs its packages, runs `make test` and then
 `signoff run` on each configuration in signoff/, and prints
