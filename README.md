@@ -113,9 +113,8 @@ signoff/larldo.limits.toml are a locked copy and are not edited here.
 
 A machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its
 OSDI models, Icarus Verilog, Magic, GNU make, Python 3 with venv, and
-`signoff`.
-Both commands below make the Python environment in build/venv and build
-the SAR from source first.
+`signoff`. The commands below make the Python environment in build/venv
+first, and the first two build the SAR from source.
 
 The main job wakes the whole regulator at typical and writes
 build/wake_tt.png with VOUT, GATE and the trim code against time:
