@@ -262,6 +262,10 @@ beside the schematic without wire loads
 
 The delay is the worst of the three common modes, and the row holds it to
 the 250 ns between the CLK fall and the SAR's read at the 2 MHz clock.
+signoff/larldo.toml now simulates the extracted latch too. Its own rows
+latch_high, latch_low and latch_delay are met at all five corners, with
+29.2 ns against 50 ns at ss_m40C_1v20
+(``signoff sim signoff/larldo.toml latch``).
 
 The margin of the decision was looked at with a scratch copy of latch.sp
 that holds one common mode and a smaller input, which is not committed.
