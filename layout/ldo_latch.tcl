@@ -228,6 +228,9 @@ proc stub {channel name x from} {
     lappend m1_pads($channel,$index,[net_of $name]) $x
 }
 
+# With only the top gate contact, the generator puts the diffusion centre
+# 0.095 um below the cell origin, the contact columns l + 0.38 apart and the
+# gate contacts 0.22 above the diffusion.
 foreach {name type w l nf x row columns gates} $transistors {
     set bottom $row_bottom($row)
     place sg13_lv_$type $x [expr {$bottom + 0.095 + $w / 2.0}] w $w l $l nf $nf \
