@@ -44,11 +44,12 @@ $(COSIM): $(SAR_RTL) rtl/larldo_sar_cosim.sv
 # Drawn blocks, one Magic script each
 # ----------------------------------------------------------------------------
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/ldo_*.tcl)))
+KLAYOUT_ENV  := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
 layout: $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 
-$(BUILD)/gds/%.gds: layout/%.tcl layout/build.sh layout/extblock.py
-	layout/build.sh $* $@
+$(BUILD)/gds/%.gds: layout/%.tcl layout/build.sh layout/extblock.py | venv
+	$(KLAYOUT_ENV) layout/build.sh $* $@
 
 # LU.b and wide-line spacing, measured apart from the kit's deck
 layout-rules: layout venv
@@ -59,10 +60,10 @@ layout-rules: layout venv
 	    $(VENV)/bin/python layout/rules.py $$gds; \
 	fi
 
-# Views for the documents, rendered from the built GDS
+# Small committed views of the drawn blocks, made from their GDS
 layout-png: $(LAYOUT_CELLS:%=doc/%_layout.png)
 
-doc/%_layout.png: $(BUILD)/gds/%.gds layout/plot_gds.py $(VENV)/.done
+doc/%_layout.png: $(BUILD)/gds/%.gds layout/plot_gds.py | venv
 	$(VENV)/bin/python layout/plot_gds.py $< $@
 
 # ----------------------------------------------------------------------------

@@ -28,4 +28,6 @@ if [ ! -s "$gds" ]; then
 fi
 
 # Magic leaves EXTBlock off the kit's poly resistors.
-"${PYTHON_EXE:-python3}" "$root/layout/extblock.py" "$gds"
+python=$root/build/venv/bin/python
+[ -x "$python" ] || python=python3
+"$python" "$root/layout/extblock.py" "$gds"

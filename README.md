@@ -54,8 +54,9 @@ The table below gives the worst figure of each row over the five corners
 (tt_27C_1v26, ss_m40C_1v20, ss_105C_1v20, ff_m40C_1v32, ff_105C_1v32). All
 figures come from the schematic, in the run `signoff run
 signoff/larldo.toml` made before any block was drawn. The error amplifier
-is now drawn (doc/design_notes.rst, section 5.1) and signed off alone by
-`signoff run signoff/ldo_ea.toml`.
+and the latch are now drawn (doc/design_notes.rst, sections 5.1 and 3.4)
+and signed off alone by `signoff run signoff/ldo_ea.toml` and
+`signoff run signoff/ldo_latch.toml`.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -113,9 +114,9 @@ signoff/larldo.limits.toml are a locked copy and are not edited here.
 ## 4 Use
 
 A machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its
-OSDI models, Icarus Verilog, GNU make, Python 3 with venv, and `signoff`.
-Both commands below make the Python environment in build/venv and build
-the SAR from source first.
+OSDI models, Icarus Verilog, Magic, GNU make, Python 3 with venv, and
+`signoff`. The commands below make the Python environment in build/venv
+first, and the first two build the SAR from source.
 
 The main job wakes the whole regulator at typical and writes
 build/wake_tt.png with VOUT, GATE and the trim code against time:
@@ -131,6 +132,12 @@ doc/ are rendered from those files:
 The tests of the measurement scripts and the SAR testbenches run with:
 
     make test
+
+The drawn blocks are built from their Magic scripts into build/gds, and
+their views in doc/ (doc/ldo_latch_layout.png) are made again from the GDS
+with:
+
+    make layout layout-png
 
 CI runs `.ci/run`, which installs its packages, runs `make test` and then
 `signoff run` on each configuration in signoff/, and prints
