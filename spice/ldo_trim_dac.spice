@@ -17,13 +17,14 @@ XI0P  T0B   T0    VIN  VIN  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 XICN  CALB  CAL   VSS  VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 XICP  CALB  CAL   VIN  VIN  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 
-* unit sinks, Iu about 0.33 uA
-XS4   S4    VBN   VSS  VSS  sg13_lv_nmos  w=8u    l=3.6u   ng=16   $ 16 units, W/L 0.14 each against 4 of the diode
-XS3   S3    VBN   VSS  VSS  sg13_lv_nmos  w=4u    l=3.6u   ng=8
-XS2   S2    VBN   VSS  VSS  sg13_lv_nmos  w=2u    l=3.6u   ng=4
-XS1   S1    VBN   VSS  VSS  sg13_lv_nmos  w=1u    l=3.6u   ng=2
-XS0   S0    VBN   VSS  VSS  sg13_lv_nmos  w=0.5u  l=3.6u   ng=1
-XSH   SH    VBN   VSS  VSS  sg13_lv_nmos  w=0.5u  l=7.2u   ng=1    $ half unit, twice the length
+* unit sinks, Iu about 0.31 uA
+XS4   S4    VBN   VSS  VSS  sg13_lv_nmos  w=8u    l=4u     ng=16   $ 16 units, W/L 0.125 each against 4 of the diode
+XS3   S3    VBN   VSS  VSS  sg13_lv_nmos  w=4u    l=4u     ng=8
+XS2   S2    VBN   VSS  VSS  sg13_lv_nmos  w=2u    l=4u     ng=4
+XS1   S1    VBN   VSS  VSS  sg13_lv_nmos  w=1u    l=4u     ng=2
+XS0   S0    VBN   VSS  VSS  sg13_lv_nmos  w=0.5u  l=4u     ng=1
+XSH1  NH    VBN   VSS  VSS  sg13_lv_nmos  w=0.5u  l=4u     ng=1    $ half unit, two units in series
+XSH2  SH    VBN   NH   VSS  sg13_lv_nmos  w=0.5u  l=4u     ng=1
 
 * steering, bit high sinks from B
 XW4B  B     T4    S4   VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1
