@@ -1,5 +1,5 @@
 * ============================================================================
-* dac.sp  -  trim DAC transfer referred to the amplifier input
+* dac.sp  -  trim DAC balance at INN for every code
 * ============================================================================
 .options method=gear reltol=1e-4
 

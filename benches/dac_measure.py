@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# dac_measure.py  -  trim DAC step, range and half unit
+# dac_measure.py  -  trim DAC step and range at VOUT
 # ============================================================================
 
 import argparse
@@ -14,14 +14,18 @@ TABLE_FILE = "dac.dat"
 COLUMNS = ("code", "cal", "offset_mv")
 CODES = 32
 
+# TAP is taken after 18 of the divider's 20 units, so an offset at INN
+# moves VOUT by its value over 0.9 once the loop is closed.
+FEEDBACK = 18 / 20
+
 
 # ----------------------------------------------------------------------------
 # Transfer table
 # ----------------------------------------------------------------------------
 
 def read_transfer(path):
-    """Offsets with CAL high by code, and the CAL-low rows as (code, offset)."""
-    header, table = read_table(path, CODES + 2, "a DAC transfer")
+    """Offsets at INN with CAL high by code, and the CAL-low rows as (code, offset)."""
+    header, table = read_table(path, CODES + 2, "DAC transfer")
     names = [bare_name(name) for name in header]
     missing = [name for name in COLUMNS if name not in names]
     if missing:
@@ -51,27 +55,30 @@ def read_transfer(path):
 # ----------------------------------------------------------------------------
 
 def figures(transfer, low):
-    """Step, range and half-unit shift, all in mV at the amplifier input.
+    """Step and range at VOUT in mV, with the input-referred pair beside them.
 
-    A rising code lowers the balancing offset at INN, so a step is taken as
-    the fall from one code to the next and a negative step is a reversal.
+    A rising code lowers the balancing offset at INN, so a step is the fall
+    from one code to the next. A DAC wired the other way round gives a
+    negative step and a negative range.
     """
     steps = transfer[:-1] - transfer[1:]
     mean_step = (transfer[0] - transfer[-1]) / (CODES - 1)
     if mean_step == 0:
         raise MeasureError("the offset at code 31 equals that at code 0")
+    range_input = min(transfer[0], -transfer[-1])
     half_code, half_offset = low[0]
     shift = half_offset - transfer[half_code]
     return {
-        "step_mv": float(np.max(steps)),
-        "step_min_mv": float(np.min(steps)),
-        "step_mean_mv": float(mean_step),
-        "worst_code": int(np.argmax(steps)),
-        "range_low_mv": float(transfer[0]),
-        "range_high_mv": float(transfer[-1]),
-        "range_mv": float(min(transfer[0], -transfer[-1])),
-        "half_shift_mv": float(shift),
+        "step_mv": float(np.max(steps) / FEEDBACK),
+        "step_min_mv": float(np.min(steps) / FEEDBACK),
+        "step_mean_mv": float(mean_step / FEEDBACK),
+        "range_low_mv": float(transfer[0] / FEEDBACK),
+        "range_high_mv": float(transfer[-1] / FEEDBACK),
+        "range_mv": float(range_input / FEEDBACK),
+        "step_in_mv": float(np.max(steps)),
+        "range_in_mv": float(range_input),
         "half_fraction": float(-shift / mean_step),
+        "worst_code": int(np.argmax(steps)),
     }
 
 
@@ -98,16 +105,13 @@ def main(argv=None):
         return 1
 
     for code, offset in enumerate(transfer):
-        print(f"code {code:2d}: balanced at {offset:+.3f} mV")
-    print(f"code {low[0][0]:2d}, CAL low: balanced at {low[0][1]:+.3f} mV")
+        print(f"code {code:2d}: INN {offset:+.3f} mV, VOUT {offset / FEEDBACK:+.3f} mV")
+    print(f"code {low[0][0]:2d}, CAL low: INN {low[0][1]:+.3f} mV")
     print(f"largest step from code {result['worst_code']} to {result['worst_code'] + 1}")
-    print(f"step_mv = {result['step_mv']:.4f}")
-    print(f"step_min_mv = {result['step_min_mv']:.4f}")
-    print(f"step_mean_mv = {result['step_mean_mv']:.4f}")
-    print(f"range_low_mv = {result['range_low_mv']:.3f}")
-    print(f"range_high_mv = {result['range_high_mv']:.3f}")
-    print(f"range_mv = {result['range_mv']:.3f}")
-    print(f"half_shift_mv = {result['half_shift_mv']:.4f}")
+    for name in ("step_mv", "step_min_mv", "step_mean_mv", "step_in_mv"):
+        print(f"{name} = {result[name]:.4f}")
+    for name in ("range_low_mv", "range_high_mv", "range_mv", "range_in_mv"):
+        print(f"{name} = {result[name]:.3f}")
     print(f"half_fraction = {result['half_fraction']:.3f}")
     return 0
 

@@ -17,14 +17,22 @@ XI0P  T0B   T0    VIN  VIN  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 XICN  CALB  CAL   VSS  VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 XICP  CALB  CAL   VIN  VIN  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 
-* unit sinks, Iu about 0.31 uA
-XS4   S4    VBN   VSS  VSS  sg13_lv_nmos  w=8u    l=4u     ng=16   $ 16 units, W/L 0.125 each against 4 of the diode
-XS3   S3    VBN   VSS  VSS  sg13_lv_nmos  w=4u    l=4u     ng=8
-XS2   S2    VBN   VSS  VSS  sg13_lv_nmos  w=2u    l=4u     ng=4
-XS1   S1    VBN   VSS  VSS  sg13_lv_nmos  w=1u    l=4u     ng=2
-XS0   S0    VBN   VSS  VSS  sg13_lv_nmos  w=0.5u  l=4u     ng=1
-XSH1  NH    VBN   VSS  VSS  sg13_lv_nmos  w=0.5u  l=4u     ng=1    $ half unit, two units in series
-XSH2  SH    VBN   NH   VSS  sg13_lv_nmos  w=0.5u  l=4u     ng=1
+* local reference
+* The units take their gate from a diode of eight units, not from VBN, because
+* a 0.5 by 4 um unit copied the 4 by 2 um bias fingers 35% apart between ss and ff.
+XCP   PD    VBN   VSS  VSS  sg13_lv_nmos  w=4u    l=2u     ng=1    $ one finger of the bias diode, 5 uA
+XPD   PD    PD    VIN  VIN  sg13_lv_pmos  w=16u   l=2u     ng=8
+XPO   ND    PD    VIN  VIN  sg13_lv_pmos  w=6u    l=2u     ng=3    $ 3 of 8 fingers, 1.9 uA into the diode
+XSD   ND    ND    VSS  VSS  sg13_lv_nmos  w=4u    l=4u     ng=8    $ Iu 0.23 uA, centres step and range between their limits
+
+* unit sinks
+XS4   S4    ND    VSS  VSS  sg13_lv_nmos  w=8u    l=4u     ng=16   $ 16 units
+XS3   S3    ND    VSS  VSS  sg13_lv_nmos  w=4u    l=4u     ng=8
+XS2   S2    ND    VSS  VSS  sg13_lv_nmos  w=2u    l=4u     ng=4
+XS1   S1    ND    VSS  VSS  sg13_lv_nmos  w=1u    l=4u     ng=2
+XS0   S0    ND    VSS  VSS  sg13_lv_nmos  w=0.5u  l=4u     ng=1
+XSH1  NH    ND    VSS  VSS  sg13_lv_nmos  w=0.5u  l=4u     ng=1    $ half unit, two units in series
+XSH2  SH    ND    NH   VSS  sg13_lv_nmos  w=0.5u  l=4u     ng=1
 
 * steering, bit high sinks from B
 XW4B  B     T4    S4   VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1
