@@ -99,7 +99,7 @@ def test_no_run_folder_fails():
     assert result.returncode != 0
 
 
-@pytest.mark.parametrize("case", ["dac_truncated.dat", "dac_garbled.dat"])
+@pytest.mark.parametrize("case", ["dac_truncated.txt", "dac_garbled.txt"])
 def test_broken_case_fails(case):
     result = run_script("dac_measure.py", "--file", CASES / case)
     assert result.returncode != 0
