@@ -50,9 +50,4 @@ XW0A  A     T0B   S0   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 XWHA  A     CAL   SH   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 XWHB  B     CALB  SH   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 
-* wire loads
-XC1   A     VSS   cparasitic  c=8f
-XC2   B     VSS   cparasitic  c=8f
-XC3   S4    VSS   cparasitic  c=4f
-
 .ends ldo_trim_dac
