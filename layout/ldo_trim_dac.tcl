@@ -34,7 +34,7 @@ proc tie {contact diffusion x1 y1 x2 y2} {
 
 proc device {name type x y flip args} {
     box values $x $y $x $y
-    magic::gencell sg13g2::$type $name {*}$args guard 0 gate_ring 0 viasrc 0 viagate 0
+    magic::gencell sg13g2::$type $name {*}$args guard 0 gate_ring 0 doports 0 viasrc 0 viagate 0
     select cell $name
     foreach step $flip {$step}
     select clear
@@ -76,9 +76,13 @@ set unit {w 0.5 l 4 nf 1 topc 1 botc 0 viadrn 100}
 
 # A dummy has its gate contact on the far side from the gate rail, shifted
 # so that its diffusion lines up with the units, and is covered in VSS metal.
-proc dummy {name x y flip top y1 y2} {
+# The sheet stops short of the contacts on the rail side, because a wide
+# sheet there would need 0.22 um to the rail.
+proc dummy {name x y flip top y1 y2 contact_y} {
     device $name sg13_lv_nmos $x $y $flip w 0.5 l 4 nf 1 topc $top botc [expr {1 - $top}] viadrn 0
     rect metal1 $x $y1 [expr {$x + 4.68}] $y2
+    rect metal1 [expr {$x + 0.02}] $contact_y [expr {$x + 0.28}] [expr {$contact_y + 0.36}]
+    rect metal1 [expr {$x + 4.4}] $contact_y [expr {$x + 4.66}] [expr {$contact_y + 0.36}]
 }
 for {set slot 0} {$slot < 23} {incr slot} {
     set x [expr {$slot * $pitch}]
@@ -86,7 +90,7 @@ for {set slot 0} {$slot < 23} {incr slot} {
     # row A, flipped so the gate faces the middle, drain on the left
     set net [lindex $units_a $slot]
     if {$net eq "dummy"} {
-        dummy UA$slot $x [expr {$row_a + 0.19}] {} 1 [expr {$row_a + 0.44}] 3.0
+        dummy UA$slot $x [expr {$row_a + 0.19}] {} 1 [expr {$row_a + 0.8}] 3.0 [expr {$row_a + 0.44}]
         continue
     }
     device UA$slot sg13_lv_nmos $x $row_a upsidedown {*}$unit
@@ -101,7 +105,7 @@ for {set slot 0} {$slot < 23} {incr slot} {
     # row B, mirrored so the drain is on the right
     set net [lindex $units_b $slot]
     if {$net eq "dummy"} {
-        dummy UB$slot $x [expr {$row_b - 0.19}] sideways 0 -0.44 [expr {$row_b + 0.61}]
+        dummy UB$slot $x [expr {$row_b - 0.19}] sideways 0 -0.44 [expr {$row_b + 0.25}] [expr {$row_b + 0.25}]
         continue
     }
     device UB$slot sg13_lv_nmos $x $row_b sideways {*}$unit
