@@ -15,7 +15,7 @@ WAKE_CORNER := tt_27C_1v26
 WAKE_LOAD   := 5m
 WAKE_RUN    := $(BUILD)/signoff/larldo.sim.wake/spec/wake/$(WAKE_CORNER)_iload_$(WAKE_LOAD)
 
-.PHONY: all rtl layout venv test test-python test-rtl wake signoff clean
+.PHONY: all rtl layout layout-plots venv test test-python test-rtl wake signoff clean
 
 all: rtl
 
@@ -47,6 +47,12 @@ layout: $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 
 $(BUILD)/gds/%.gds: layout/%.tcl layout/build.sh
 	layout/build.sh $* $@
+
+# PNG views for the documents, committed beside their generator
+layout-plots: $(LAYOUT_CELLS:%=doc/%_layout.png)
+
+doc/%_layout.png: $(BUILD)/gds/%.gds layout/plot_gds.py
+	$(PYTHON) layout/plot_gds.py $< $@
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -21,6 +21,9 @@ def plot(gds, png, width, height):
         raise SystemExit(f"plot_gds: cannot read {gds}: {error}")
     if len(layout.top_cells()) != 1:
         raise SystemExit(f"plot_gds: {gds} has {len(layout.top_cells())} top cells, expected one")
+    if height is None:
+        extent = layout.top_cells()[0].dbbox()
+        height = max(200, round(1.15 * width * extent.height() / extent.width()))
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -39,7 +42,7 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=1600)
-    parser.add_argument("--height", type=int, default=700)
+    parser.add_argument("--height", type=int, help="default: the cell's aspect ratio")
     args = parser.parse_args(argv)
     if not os.path.isfile(args.gds):
         raise SystemExit(f"plot_gds: no such file {args.gds}")
