@@ -216,3 +216,113 @@ the dip read 18 mV instead of 37 mV, and the window of the first edge ran
 into the next. The window now starts where the load control leaves its
 old level by 5% and ends where the next edge starts. A test with a
 400 ns edge covers it.
+
+5 Trim DAC
+==========
+
+5.1 Unit current apart by process
+---------------------------------
+
+The first five-corner run of the dac bench had the units (0.5 by 4 um)
+mirrored straight from VBN. It gave a largest step of 1.76 mV at VOUT
+at ff_105C_1v32, against 1.5 mV, and the narrowest range at
+ss_m40C_1v20, not at the corners where the plan put them. A scratch
+operating-point deck (not committed) showed the cause. The unit current
+was 0.30 uA at ss_m40C_1v20 and 0.40 uA at both ff corners, while the
+tail stayed between 48 and 51 uA. A unit differs from a bias finger
+(4 by 2 um) in both width and length, so the copy ratio moved with the
+process. With the step and range both set by Iu/gm1, no unit current
+could meet both figures: the largest step over the narrowest range was
+0.139 at the input, against the 0.135 that 1.35 mV over 10 mV allows.
+
+The units now take their gate (ND) from a diode of eight units of their
+own geometry. One copy of a bias finger (XCP, 5 uA) feeds a PMOS mirror
+whose output (3 of 8 fingers) drives the diode, so Iu is 0.23 uA. The
+ratio of the two figures fell to 0.116, and the unit current was set
+where step and range have about equal margin. The reference adds 6.9 uA
+to the quiescent current, which the iq bench reads as 216 uA at
+tt_27C_1v26 (schematic, ``signoff sim signoff/larldo.toml iq``).
+
+5.2 Transfer at the five corners
+--------------------------------
+
+The dac bench balances A against B with the latch on them and sweeps INN
+for every code with CAL high, then for code 16 with CAL low.
+dac_measure.py divides the offsets by the feedback ratio of 0.9 to give
+the step and range at VOUT. The plan sets the range at 10 mV and the step
+at 1.35 mV at the amplifier input, so the own rows dac_range and dac_step
+hold 11.11 mV and 1.5 mV at VOUT. The table below is from ``signoff run
+signoff/ldo_trim_dac.toml`` on the extracted layout, and the schematic
+gave the same figures to the last digit.
+
+.. table:: DAC transfer, extracted layout, no mismatch
+
+   ============  ===========  ============  ============  ===========  ============  =============
+   Corner        Step, VOUT   Least step    Range, VOUT   Step, INN    Range, INN    Half unit
+   ============  ===========  ============  ============  ===========  ============  =============
+   tt_27C_1v26   1.074 mV     0.907 mV      15.94 mV      0.967 mV     14.35 mV      0.474 step
+   ss_m40C_1v20  0.812 mV     0.676 mV      12.06 mV      0.731 mV     10.86 mV      0.475 step
+   ss_105C_1v20  1.266 mV     1.076 mV      18.83 mV      1.140 mV     16.94 mV      0.482 step
+   ff_m40C_1v32  0.923 mV     0.773 mV      13.68 mV      0.831 mV     12.31 mV      0.465 step
+   ff_105C_1v32  1.396 mV     1.201 mV      20.73 mV      1.256 mV     18.66 mV      0.475 step
+   ============  ===========  ============  ============  ===========  ============  =============
+
+At every corner the least step is the carry from code 15 to 16, about
+13% below the mean step, and the largest is from code 30 to 31, 3% above
+it. The steps grow toward both ends of the code range, where the input
+pair carries the most unequal currents at balance and its differential
+transconductance is lowest.
+
+The crossings were run once on the extracted layout with
+``signoff sim signoff/ldo_trim_dac.toml dac``. At ff_105C_1v32 with VIN
+1.20 V the largest step is 1.335 mV, and at ss_m40C_1v20 with VIN 1.32 V
+the range is 12.88 mV, both inside the corner figures. The DAC holds no
+passives, and the rppd loads of the first stage cancel out of a step
+referred to the input, so passives against transistors were not run.
+
+5.3 Layout
+----------
+
+layout/ldo_trim_dac.tcl places every device from the kit's generator.
+The 42 units stand in two rows of 23 slots at a 5 um pitch, with one
+dummy at each end. From each end to the centre, every half row holds the
+same sequence of S4, S3, S4, ND, S2, S4, S3, S4, ND, so each bit and the
+diode have their centroid on the centre line. The inner slots take S1 on
+a diagonal (left in the top row, right in the bottom row), S0 at the
+right in the top row, and a dummy at the left in the bottom row. The half
+unit fills the centre column, its two series units one above the other.
+Both rows have their gate contacts on one ND rail between them and a
+substrate tie rail on the outer side, and the drains drop on Metal2 to
+horizontal Metal3 buses. The steering pairs, the bit inverters and the
+reference sit under the buses. Every N+ area lies within 4.7 um of a
+substrate tie. The plot below is made by ``make layout-plots``.
+
+.. image:: ldo_trim_dac_layout.png
+
+The block is 118 by 21 um (2428 um2 as signoff reports it). DRC and LVS
+pass in ``signoff run signoff/ldo_trim_dac.toml``.
+
+5.4 Layout failures
+-------------------
+
+The first dummies had their gates on the ND rail and their sources and
+drains on VSS. LVS counted them as devices, because only dummies shorted
+on every terminal are dropped. The dummies now carry their gate contact on
+the far side from the rail, and VSS metal covers them.
+
+That VSS sheet first ended 0.21 um from the 1 um wide ND rail over a run
+of 4.7 um, which the wide-line rule (0.22 um over a run above 1 um)
+forbids. The kit's DRC deck did not report it, and the project's own
+measurement of that rule did. The sheet now stops above the contacts on the rail
+side, with narrow straps down to them.
+
+5.5 Accuracy at ff_105C_1v32
+----------------------------
+
+The cal bench with the new DAC (``signoff sim signoff/larldo.toml cal
+--samples 0``, schematic) gives errors of +4.13, +2.25, +4.97, +3.58 and
++7.05 mV at the five corners in the order of the table above, so the
+accuracy row is missed at ff_105C_1v32. The DAC before section 5.1 gives
++7.09 mV there in the same bench, so the miss does not come from the DAC.
+It is the systematic error of note 2.1, which has grown past the figures
+given there. It is not fixed here.

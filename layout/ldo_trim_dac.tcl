@@ -84,6 +84,7 @@ proc dummy {name x y flip top y1 y2 contact_y} {
     rect metal1 [expr {$x + 0.02}] $contact_y [expr {$x + 0.28}] [expr {$contact_y + 0.36}]
     rect metal1 [expr {$x + 4.4}] $contact_y [expr {$x + 4.66}] [expr {$contact_y + 0.36}]
 }
+
 for {set slot 0} {$slot < 23} {incr slot} {
     set x [expr {$slot * $pitch}]
 
@@ -132,6 +133,8 @@ set pair_y   -11.4
 set nmos_y   -13.9
 set pmos_y   -15.66
 set bottom   -17.0
+set vss_top  -12.05
+set vin_top  -15.83
 set columns  {S4 T4 1 S3 T3 1 S2 T2 0.5 S1 T1 0.5 S0 T0 0.5 SH CAL 0.5}
 
 set column 0
@@ -170,8 +173,8 @@ foreach {source input w} $columns {
     } else {
         set out 0.15; set rail 0.53; set in 0.7; set tab_x1 0.275; set tab_x2 0.845
     }
-    rect metal1 [expr {$cx + $rail}] [expr {$nmos_y + 0.8}] [expr {$cx + $rail + 0.26}] -12.05
-    rect metal1 [expr {$cx + $rail}] -15.83 [expr {$cx + $rail + 0.26}] [expr {$pmos_y + 0.38}]
+    rect metal1 [expr {$cx + $rail}] [expr {$nmos_y + 0.8}] [expr {$cx + $rail + 0.26}] $vss_top
+    rect metal1 [expr {$cx + $rail}] $vin_top [expr {$cx + $rail + 0.26}] [expr {$pmos_y + 0.38}]
 
     set gap_y -13.94
     rect metal1 [expr {$cx + $tab_x1}] [expr {$gap_y - 0.145}] [expr {$cx + $tab_x2}] -13.75
@@ -204,7 +207,7 @@ via1 [expr {$copy_x + 0.15}] [expr {$pair_y + 0.2}]
 via1 [expr {$copy_x + 0.15}] [expr {$pd_y + 0.225}]
 rect metal1 [expr {$copy_x + 0.005}] [expr {$pd_y + 0.08}] [expr {$copy_x + 0.295}] [expr {$pd_y + 0.37}]
 track [expr {$copy_x + 0.15}] [expr {$pd_y + 0.225}] [expr {$pair_y + 0.2}]
-rect metal1 [expr {$copy_x + 2.4}] -12.05 [expr {$copy_x + 2.66}] [expr {$pair_y + 0.0}]
+rect metal1 [expr {$copy_x + 2.4}] $vss_top [expr {$copy_x + 2.66}] $pair_y
 
 # diode side of the mirror, drains to the gates and sources to VIN
 for {set finger 0} {$finger <= 8} {incr finger} {
@@ -212,7 +215,7 @@ for {set finger 0} {$finger <= 8} {incr finger} {
     if {$finger % 2 == 0} {
         rect metal1 $x [expr {$pmos_y + 2.24}] [expr {$x + 0.26}] [expr {$pd_y - 0.08}]
     } else {
-        rect metal1 $x -15.83 [expr {$x + 0.26}] [expr {$pmos_y + 0.38}]
+        rect metal1 $x $vin_top [expr {$x + 0.26}] [expr {$pmos_y + 0.38}]
     }
 }
 
@@ -222,7 +225,7 @@ for {set finger 0} {$finger <= 3} {incr finger} {
     if {$finger % 2 == 0} {
         via1 [expr {$x + 0.13}] -14.35
     } else {
-        rect metal1 $x -15.83 [expr {$x + 0.26}] [expr {$pmos_y + 0.38}]
+        rect metal1 $x $vin_top [expr {$x + 0.26}] [expr {$pmos_y + 0.38}]
     }
 }
 rect metal2 [expr {$po_x + 0.36}] -14.45 [expr {$po_x + 5.32}] -14.25
@@ -231,12 +234,12 @@ connect ND [expr {$po_x + 0.46}] -14.35
 # ----------------------------------------------------------------------------
 # Rails, wells and buses
 # ----------------------------------------------------------------------------
-rect metal1 -1.8 -12.51 [expr {$copy_x + 3.0}] -12.05
+rect metal1 -1.8 [expr {$vss_top - 0.46}] [expr {$copy_x + 3.0}] $vss_top
 tie psc psd 14.0 -12.36 [expr {$copy_x + 2.8}] -12.2
 
 rect nwell 15.9 -16.6 [expr {$po_x + 8.6}] -14.04
 rect nwell [expr {$pd_x - 0.4}] -16.6 [expr {$po_x + 8.6}] [expr {$pmos_y + 2.62}]
-rect metal1 15.5 -16.33 [expr {$po_x + 8.6}] -15.83
+rect metal1 15.5 [expr {$vin_top - 0.5}] [expr {$po_x + 8.6}] $vin_top
 tie nsc nsd 16.3 -16.16 [expr {$po_x + 8.2}] -16.0
 
 dict for {net xs} $reach {

@@ -42,7 +42,7 @@ The blocks and their files are listed in the table below.
 | ldo_divider | spice/ldo_divider.spice | 20 rppd units, tap at 18 of 20 |
 | ldo_decap | spice/ldo_decap.spice | 20 pF of cap_cmim |
 | ldo_bias | spice/ldo_bias.spice | mirror of the 10 uA bench current, off while EN is low |
-| ldo_trim_dac | spice/ldo_trim_dac.spice | 5 binary bits and the CAL-steered half unit |
+| ldo_trim_dac | spice/ldo_trim_dac.spice, layout/ldo_trim_dac.tcl | 5 binary bits, the CAL-steered half unit and a unit-geometry reference, drawn |
 | ldo_latch | spice/ldo_latch.spice | PMOS-input StrongARM with SR latch and STROBE |
 | ldo_calsw | spice/ldo_calsw.spice | INN to VREF in calibration, to TAP in run, HOLDB and SOFTB |
 | larldo_analog | spice/larldo_analog.spice | top level, wiring only |
@@ -53,7 +53,8 @@ The blocks and their files are listed in the table below.
 The table below gives the worst figure of each row over the five corners
 (tt_27C_1v26, ss_m40C_1v20, ss_105C_1v20, ff_m40C_1v32, ff_105C_1v32). All
 figures come from the schematic, in the run `signoff run
-signoff/larldo.toml`. No layout exists yet.
+signoff/larldo.toml`, made before the trim DAC was drawn and given its
+own reference. The DAC's figures are in section 5 of doc/design_notes.rst.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -140,5 +141,6 @@ The folders of the project are listed below.
 | tb/ | SAR testbenches in Icarus |
 | benches/ | ngspice decks and the scripts that measure their output |
 | tests/ | tests of the scripts, with their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | Magic scripts of the drawn blocks, with the build and plot scripts |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | design notes, review table and plots |
