@@ -229,7 +229,7 @@ at ff_105C_1v32, against 1.5 mV, and the narrowest range at
 ss_m40C_1v20, not at the corners where the plan put them. A scratch
 operating-point deck (not committed) showed the cause. The unit current
 was 0.30 uA at ss_m40C_1v20 and 0.40 uA at both ff corners, while the
-tail stayed between 48 and 51 uA. A unit differs from a bias finger
+tail stayed between 47.7 and 50.9 uA. A unit differs from a bias finger
 (4 by 2 um) in both width and length, so the copy ratio moved with the
 process. With the step and range both set by Iu/gm1, no unit current
 could meet both figures: the largest step over the narrowest range was
@@ -239,7 +239,7 @@ The units now take their gate (ND) from a diode of eight units of their
 own geometry. One copy of a bias finger (XCP, 5 uA) feeds a PMOS mirror
 whose output (3 of 8 fingers) drives the diode, so Iu is 0.23 uA. The
 ratio of the two figures fell to 0.116, and the unit current was set
-where step and range have about equal margin. The reference adds 6.9 uA
+where step and range have about equal margin. The reference adds about 7 uA
 to the quiescent current, which the iq bench reads as 216 uA at
 tt_27C_1v26 (schematic, ``signoff sim signoff/larldo.toml iq``).
 
@@ -279,6 +279,28 @@ The crossings were run once on the extracted layout with
 the range is 12.88 mV, both inside the corner figures. The DAC holds no
 passives, and the rppd loads of the first stage cancel out of a step
 referred to the input, so passives against transistors were not run.
+
+The own rows hold the step and range without mismatch, as the plan
+states them. Thirty mismatch samples of the extracted DAC were run once,
+outside CI, with a scratch copy of signoff/ldo_trim_dac.toml whose
+dac_step row had ``samples = 30``. The table below gives the spread.
+
+.. table:: DAC transfer over 30 mismatch samples, extracted layout
+
+   ============  =================  =================  =================  =================
+   Corner        Largest step       Least step         Mean step          Range, VOUT
+   ============  =================  =================  =================  =================
+   tt_27C_1v26   1.048 to 1.441 mV  0.512 to 1.005 mV  0.974 to 1.095 mV  14.55 to 16.83 mV
+   ff_105C_1v32  1.368 to 1.748 mV  0.803 to 1.315 mV  1.284 to 1.409 mV  19.16 to 21.74 mV
+   ============  =================  =================  =================  =================
+
+At ff_105C_1v32, 11 of the 30 samples have a step above 1.5 mV, so the
+quantisation term of the accuracy budget (half a step) reaches 0.87 mV
+against 0.75 mV. The cause is the unit area of 2 um2, which leaves about
+2% of current mismatch per unit and a standard deviation of 0.12 to
+0.13 mV on the least step. Four times the unit area would halve it and
+double the array. This was not done, and the accuracy_mismatch row
+carries the term.
 
 5.3 Layout
 ----------
