@@ -242,6 +242,10 @@ ratio of the two figures fell to 0.116, and the unit current was set
 where step and range have about equal margin. The reference adds about 7 uA
 to the quiescent current, which the iq bench reads as 216 uA at
 tt_27C_1v26 (schematic, ``signoff sim signoff/larldo.toml iq``).
+The reference follows VBN and has no loop of its own, so it needs no
+start-up aid. With the extracted DAC the wake bench gives READY with
+VOUT in its band at 12.26 us, at tt_27C_1v26 with 5 mA and at
+ss_m40C_1v20 with 0.1 mA (``signoff sim signoff/larldo.toml wake``).
 
 5.2 Transfer at the five corners
 --------------------------------
