@@ -15,7 +15,9 @@ WAKE_CORNER := tt_27C_1v26
 WAKE_LOAD   := 5m
 WAKE_RUN    := $(BUILD)/signoff/larldo.sim.wake/spec/wake/$(WAKE_CORNER)_iload_$(WAKE_LOAD)
 
-.PHONY: all rtl layout layout-plots venv test test-python test-rtl wake signoff clean
+HELD_CORNERS := ss_m40C_1v20 ff_105C_1v32
+
+.PHONY: all rtl layout layout-rules layout-png venv test test-python test-rtl wake held-trim signoff clean
 
 all: rtl
 
@@ -45,14 +47,26 @@ LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/ldo_*.tcl)))
 
 layout: $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 
-$(BUILD)/gds/%.gds: layout/%.tcl layout/build.sh
+$(BUILD)/gds/%.gds: layout/%.tcl layout/build.sh layout/extblock.py
 	layout/build.sh $* $@
 
-# PNG views for the documents, committed beside their generator
-layout-plots: $(LAYOUT_CELLS:%=doc/%_layout.png)
+# LU.b and wide-line spacing, measured apart from the kit's deck
+layout-rules: layout venv
+	@gds=$$(ls $(BUILD)/gds/*.gds 2>/dev/null); \
+	if [ -z "$$gds" ]; then \
+	    echo "layout-rules: no cell is drawn yet, $(BUILD)/gds holds no GDS to measure"; \
+	else \
+	    $(VENV)/bin/python layout/rules.py $$gds; \
+	fi
 
-doc/%_layout.png: $(BUILD)/gds/%.gds layout/plot_gds.py
-	$(PYTHON) layout/plot_gds.py $< $@
+# Views for the documents, rendered from the built GDS
+layout-png: $(LAYOUT_CELLS:%=doc/%_layout.png)
+
+# the trim DAC is a long strip, so its view gets its own shape
+PLOT_SIZE_ldo_trim_dac := --width 1600 --height 320
+
+doc/%_layout.png: $(BUILD)/gds/%.gds layout/plot_gds.py $(VENV)/.done
+	$(VENV)/bin/python layout/plot_gds.py $(PLOT_SIZE_$*) $< $@
 
 # ----------------------------------------------------------------------------
 # Tests
@@ -72,6 +86,16 @@ wake: venv rtl
 	$(SIGNOFF) sim signoff/larldo.toml wake --corner $(WAKE_CORNER) --at iload=$(WAKE_LOAD)
 	$(VENV)/bin/python benches/wake_plot.py $(WAKE_RUN)/wake.dat $(BUILD)/wake_tt.png
 	@echo "plot in $(BUILD)/wake_tt.png"
+
+# ----------------------------------------------------------------------------
+# Record, trim held across temperature with 30 mismatch samples
+# ----------------------------------------------------------------------------
+# Each corner takes about ten minutes; a missed row is printed, not stopped on.
+held-trim: venv rtl
+	@for corner in $(HELD_CORNERS); do \
+	    $(SIGNOFF) sim signoff/larldo.toml cal --corner $$corner \
+	        --out $(BUILD)/held_trim/$$corner | tee $(BUILD)/held_trim_$$corner.log; \
+	done
 
 # ----------------------------------------------------------------------------
 # Sign-off of every configuration

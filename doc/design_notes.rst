@@ -120,6 +120,104 @@ which changes the architecture and needs its own review. Until then
 step_ring and ring_decay stand in signoff/pending with their worst
 figures.
 
+1.5 Loop broken on the GATE wire
+--------------------------------
+
+The loop bench first broke the loop at SENSE, which leaves the Miller
+loop (VOUT, Cc, A, the mirror, GATE and the pass device) closed, so it
+could not see the pair of poles that rang. loop.sp now places its Tian
+probe on the GATE wire between ldo_ea and ldo_pass, which every loop
+passes through. There, ff_m40C_1v32 at 5 mA gave 1.6 degrees and 0.46 dB
+with the sizes of 1.4. The attempts below were run on scratch copies of
+spice/ with the loop bench at ff_m40C_1v32 and 5 mA, the worst case. Each
+row adds to the one it names.
+
+.. table:: Attempts on the GATE-wire break, ff_m40C_1v32, 5 mA, schematic
+
+   ====  ===========================================================  ========  =======
+   Run   Change                                                       PM (deg)  GM (dB)
+   ====  ===========================================================  ========  =======
+   v1    50 Ohm behind the decap, RZ 4.6 kOhm                         33.1      8.3
+   v2    v1, Rc 0.6 to 0.4 kOhm                                       41.3      9.4
+   v3    v1, M7 and M8 at l=0.35u                                     37.5      9.7
+   v4    v2 and v3                                                    45.8      10.5
+   v5    v4, Rc 0.28 kOhm                                             50.8      11.1
+   v6    v4, M7 and M8 at l=0.25u                                     48.6      11.3
+   v7    v4, M5 and M6 at 26/0.13 um                                  59.3      14.4
+   v8    v7, Rc 0.28 kOhm                                             63.1      14.9
+   v9    v8, M7 and M8 at l=0.25u                                     65.9      15.9
+   v10   v8, five times the area of M1 to M4, wider INN switch        66.3      15.8
+   v11   v10, CZ 3.75 to 5 pF                                         not read  not read
+   v12   v10, CZ 7.5 pF                                               66.3      15.8
+   ====  ===========================================================  ========  =======
+
+v10 held the Miller loop, but at 0.1 mA the larger input pair put a phase
+dip to -181 degrees between 6 and 10 MHz, so the loop was only
+conditionally stable (gain margin read as -42.9 dB). A larger CZ moves the
+GATE zero down and lifts that dip: 5 pF gave 27.4 dB and 56.8 degrees
+at 0.1 mA, and 7.5 pF
+(v12) keeps every corner above 27 dB at 0.1 mA. CB was moved from VIN to
+VSS in the same runs, for PSRR (doc/design_review.rst, R16). The
+resistor behind each decap unit is an rppd of about 50 Ohm for the whole
+20 pF. v12 is the committed circuit of this section.
+
+1.6 Ring of the 10% steps at ss, -40 C
+--------------------------------------
+
+With v12 the step_small bench gave a ring ratio of 0.268 at ss_m40C_1v20
+and 0.1 mA, against 0.25, and 0.15 to 0.20 at the other corners. At light
+load RZ sets how far the load pole is split from the outer crossover, so
+RZ was raised.
+
+.. table:: RZ against the 10% steps at 0.1 mA, schematic
+
+   ==========  ====================  ====================  ======================
+   RZ          ring, ss_m40C_1v20    ring, ff_m40C_1v32    loop, 0.1 mA, ss / ff
+   ==========  ====================  ====================  ======================
+   4.6 kOhm    0.268                 0.195                 49.7 / 58.2 deg
+   6.0 kOhm    0.202                 0.142                 49.4 / 56.8 deg
+   7.5 kOhm    0.178                 not run               47.4 / 54.6 deg
+   ==========  ====================  ====================  ======================
+
+RZ of about 6 kOhm (rppd, l=22.8u) is committed. 7.5 kOhm damps more but
+takes 2 degrees from the weakest phase margin, which the extracted core
+still has to hold.
+
+1.7 Ring on the release of the large step
+-----------------------------------------
+
+With RZ at 6 kOhm every 10% step is met (worst 0.202 at ss_m40C_1v20,
+0.1 mA), and the load rise of the large step gives 0.08 to 0.14. The
+release from 5 to 0.1 mA in 20 ns still rings: 0.24 at ff_105C_1v32,
+0.34 to 0.35 at tt_27C_1v26, ss_105C_1v20 and ff_m40C_1v32, and 0.69 at
+ss_m40C_1v20. A rerun of that corner with GATE, NZ, A, B and D7 saved
+shows a large-signal recovery, not the small-signal loop. VOUT rises by
+60 mV, GATE is driven from 369 mV past its final 658 mV to 812 mV, and
+the pass device is cut off for about 20 ns while VOUT falls at the load
+and divider current (about 6 mV/ns) to 968 mV. The ring that follows has
+a period of about 22 ns, near the outer crossover at 0.1 mA, with the
+pass device in weak inversion at its troughs.
+
+Three changes were tried on scratch copies at ss_m40C_1v20, with the step
+bench.
+
+.. table:: Attempts on the release ring, ss_m40C_1v20, schematic
+
+   ==================================  ===========  ==========
+   Change                              ring ratio   overshoot
+   ==================================  ===========  ==========
+   committed circuit (RZ 6 kOhm)       0.693        60.1 mV
+   RZ 7.5 kOhm                         0.657        55.6 mV
+   divider 10 kOhm (100 uA bleed)      0.601        57.1 mV
+   CZ 7.5 to 5 pF                      0.759        57.1 mV
+   ==================================  ===========  ==========
+
+None comes near 0.25. With the changes of 2.5 (a 10 kOhm divider and a
+smaller mirror) the committed circuit gives 0.667 at this corner. The release is set by how far the pass device is
+cut off and how fast GATE returns, which a faster load-step path would
+address (a transient boost, outside this design). step_ring stays in
+signoff/pending with its worst figure.
+
 2 Calibration
 =============
 
@@ -150,8 +248,25 @@ cal.py therefore holds the code found at the corner and measures the
 error at the far temperature (held_error_mv), judged by the own rows
 held_trim (nominal, every corner) and held_trim_mismatch (30 samples at
 tt_27C_1v26). With ``--corner ss_m40C_1v20`` one of the 30 samples
-reaches +6.35 mV at 105 C. The offset sigma has not been cut yet, and the
-case stands in signoff/pending as trim-drift.
+reached +6.35 mV at 105 C with the first sizes of the input pair.
+
+The input pair and its loads now have five times their first gate area,
+and the second stage is centred (2.5). ``make held-trim`` runs cal with 30
+mismatch samples at ss_m40C_1v20 and ff_105C_1v32. Its figures, from the
+schematic, are given in the table below.
+
+.. table:: Held trim, 30 mismatch samples, schematic
+
+   ==============  ===========================  =========================
+   Corner          held_error_mv, nominal       held_error_mv, 30 samples
+   ==============  ===========================  =========================
+   ss_m40C_1v20    -2.16                        -4.24 to +3.07
+   ff_105C_1v32    +1.79                        -1.57 to +2.62
+   ==============  ===========================  =========================
+
+Both stay inside 6 mV. The trimmed error at the corner itself (accuracy)
+is -1.69 to +1.55 mV at ss_m40C_1v20 and -3.35 to +4.09 mV at
+ff_105C_1v32 over the same samples.
 
 2.3 Search aborted at ss, -40 C
 -------------------------------
@@ -168,6 +283,52 @@ ends the search at that corner, and reads stderr for errors as well.
 Under mismatch, ngspice's gmin-stepping notes on stderr landed inside the
 figure lines of stdout, and four of 30 samples failed to parse. cal.py now
 reads the two streams apart.
+
+2.5 Accuracy lost to the loop work
+----------------------------------
+
+After the loop changes of 1.5 and 1.6 the cal bench at ff_105C_1v32 gave
+an error of +7.09 mV after trim with no mismatch (accuracy is held to
+6 mV), and 26 of 30 mismatch samples missed, up to +7.83 mV. The error was
+largest at 0.1 mA (+6.6 mV at 1.20 V) and the trim made it worse than the
+untrimmed +5.1 mV. The search balances A and B with GATE held at VIN, so
+it cannot see the offset of the second stage in the closed loop. When A
+and B are equal, M8 matches M7 only if GATE sits at the level of D7. With
+M7 and M8 at 8/0.35 um, D7 was near the GATE level of 5 mA and GATE at
+0.1 mA lay about 0.25 V above it, which the low gain of M6 (l=0.13u)
+turned into several millivolts at the input.
+
+The attempts were run with cal.py alone on scratch copies, no mismatch,
+with the corner headers of signoff runs. The error is the worst after
+trim at the corner, the held error the worst at the far temperature.
+
+.. table:: Second-stage attempts, nominal cal, schematic
+
+   ======================================  ==============  ==============  ==================
+   Change                                  ff_105C_1v32    ss_m40C_1v20    loop, ss_m40C_1v20
+                                           error / held    error / held    PM at 0.1 mA
+   ======================================  ==============  ==============  ==================
+   committed (M7, M8 8/0.35 um)            7.09 / 3.58     2.17 / 4.92     49.4 deg
+   M7, M8 8/0.5 um                         not run         2.12 / 4.48     not run
+   RA, RB 52 to 78 kOhm                    not run         1.95 / 4.41     not run
+   M7, M8 4/0.5 um                         not run         1.75 / 3.49     not run
+   M7, M8 2/0.5 um                         4.03 / 2.34     1.44 / 2.65     46.4 deg
+   M7, M8 1/0.5 um                         2.74 / 1.80     1.07 / -2.18    44.6 deg
+   2/0.5 um, RA, RB 78 kOhm                3.58 / 2.09     1.30 / 2.39     46.0 deg
+   1/0.5 um, RZ 4.6 kOhm                   not run         not run         44.3 deg
+   1/0.5 um, Cc 4.2 pF                     not run         not run         45.5 deg
+   2/0.5 um, divider 10 kOhm               3.91 / 2.32     not run         50.7 deg
+   1/0.5 um, divider 10 kOhm               2.62 / 1.79     1.07 / -2.16    49.3 deg
+   ======================================  ==============  ==============  ==================
+
+A smaller M7 and M8 raise D7 towards the middle of the GATE range, which
+centres the error between the two loads. It also cost phase at 0.1 mA,
+which a divider of 10 kOhm (100 uA instead of 50 uA) gives back, because
+the pass device then runs at 0.2 mA or more. The last row is committed.
+With it the loop gives 49.3 to 60.6 degrees at 0.1 mA and 61.8 to 72.4
+degrees at 5 mA at the corners run (ss_m40C_1v20, ff_m40C_1v32,
+ff_105C_1v32), headroom at ss_105C_1v20 is 397 mV, iq at tt_27C_1v26 is
+254.6 uA and PSRR at ss_105C_1v20 is 31.2 dB.
 
 3 Latch
 =======
@@ -217,10 +378,125 @@ into the next. The window now starts where the load control leaves its
 old level by 5% and ends where the next edge starts. A test with a
 400 ns edge covers it.
 
-5 Trim DAC
+5 Layout
+========
+
+5.1 ldo_ea
+----------
+
+The error amplifier is drawn by layout/ldo_ea.tcl from the kit's Magic
+generators and built with ``make layout``. Every device keeps its
+schematic size. The transistors sit in three rows under the capacitors,
+with a VSS tap strip below the NMOS rows and a VIN tap strip along the
+top of the N-well. Metal3 straps run over each device and Metal4 runs
+between the rows. The view in doc/ldo_ea_layout.png is rendered from the
+built GDS by ``make layout-png``.
+
+The matched devices are placed as follows.
+
+.. table:: Placement of the matched devices
+
+   ==========  ==============================================================
+   Devices     Placement
+   ==========  ==============================================================
+   M1, M2      four 9-finger units in one row, A B B A, same orientation,
+               a 2-finger dummy at each end (gate, source and drain on TAIL)
+   M3, M4      one 18-finger device with shared gate and source, drains
+               alternating A and B, a 2-finger dummy on VIN at each end
+   M5, M6      side by side, a dummy on VIN at each end
+   M7, M8      side by side, a dummy on VSS at each end
+   RA, RB      side by side, 100 um long, A and B ends next to the pair
+   ==========  ==============================================================
+
+Nine fingers a side leave the loads no exact common centroid in one row.
+The drains are interdigitated so that the centroids of M3 and M4 lie
+0.11 finger pitch (0.1 um) apart. Every part of an N+ area outside the
+well lies within 16 um of the VSS tap strip, against 20 um for LU.b.
+This was measured once on the built GDS with a scratch KLayout script,
+which is not committed. The resistors' guard rings are
+tied to the VSS strip on Metal1. GATE runs 18 um on a 1 um Metal4 wire
+from M8 to M6 and on a 1 um Metal3 wire to RZ. VOUT is the TopMetal1
+plate of CC itself.
+
+``signoff run signoff/ldo_ea.toml`` ends in SIGNOFF PASS: no DRC
+violation, 16 devices and 9 ports matched, 375.7 fF of extracted wiring,
+and an area of 18202 um2. Its row is the open-loop DC gain from INP to
+GATE (benches/ea.sp), read on the extracted layout where the pass
+current equals the load. The table gives it with the input shift from
+VREF at that point.
+
+.. table:: Open-loop gain of the extracted amplifier (ea bench)
+
+   ==============  =============  =============  ==============  ==============
+   Corner          gain 0.1 mA    gain 5 mA      input 0.1 mA    input 5 mA
+   ==============  =============  =============  ==============  ==============
+   tt_27C_1v26     42.9 dB        42.8 dB        -3.34 mV        -1.06 mV
+   ss_m40C_1v20    45.5 dB        44.5 dB        -1.43 mV        +0.26 mV
+   ss_105C_1v20    40.6 dB        40.1 dB        -3.86 mV        -0.18 mV
+   ff_m40C_1v32    45.0 dB        45.3 dB        -3.07 mV        -1.55 mV
+   ff_105C_1v32    39.5 dB        41.4 dB        -6.25 mV        -3.12 mV
+   ==============  =============  =============  ==============  ==============
+
+The schematic gives the same gains within 0.01 dB. The row's limit is
+38 dB. GATE moves by up to 390 mV between 0.1 and 5 mA (ss_105C_1v20),
+and below 37.2 dB that swing, divided by the gain and the feedback factor
+of 0.9, would move VOUT by the whole 6 mV accuracy window.
+
+With the extracted amplifier in signoff/larldo.toml, the regulator's loop
+and step_small benches give the figures below (``signoff sim`` at one
+corner each, every other block still its schematic). The schematic
+columns are the same benches on the circuit before this layout, with
+its estimated wire loads.
+
+.. table:: Regulator loop with the extracted amplifier
+
+   ==============  ======  ==========  ===========  ==========  ===========
+   Corner          load    pm_deg      gm_db, ring  pm_deg      gm_db, ring
+                           extracted   extracted    schematic   schematic
+   ==============  ======  ==========  ===========  ==========  ===========
+   ff_m40C_1v32    0.1 mA  55.3        26.7 dB      56.8        27.2 dB
+   ff_m40C_1v32    5 mA    61.1        15.0 dB      63.7        15.7 dB
+   ss_m40C_1v20    0.1 mA  47.8        ring 0.215   49.4        ring 0.202
+   ss_m40C_1v20    5 mA    74.1        ring 0.009
+   ==============  ======  ==========  ===========  ==========  ===========
+
+The extracted wiring costs 1.5 to 2.6 degrees of phase margin. The
+ss_m40C_1v20 margin at 0.1 mA keeps 2.8 degrees above the 45 degree row,
+and its ring ratio 0.035 below the 0.25 row.
+
+The following failures were met while drawing.
+
+- A helper procedure named ``port`` replaced Magic's own command, which
+  the generators call, so every multi-finger device was drawn with one
+  finger. The helper is now ``pin``.
+- The generator's gate vias came within 0.1 um of full-length drain and
+  source strips on Metal2 (M2.b). Source and drain vias now cover 80% of
+  the finger, and the gates are joined on their own bars.
+- The cap_cmim generator clamps a side at 30 um. LVS adds both the area
+  and the perimeter of parallel MIMs, so an array of smaller plates would
+  not match the schematic's single plate. The generator's limit is
+  raised to 75 um, the side of the kit's largest MIM (5625 um2), and each
+  capacitor is drawn as one plate.
+- Magic writes rppd without EXTBlock, so the kit sees no resistor.
+  layout/build.sh now runs layout/extblock.py, which copies the body
+  marker onto EXTBlock.
+- M5 and M6 need 26 um in six fingers, which is off the 5 nm grid. They
+  are drawn at 4.335 um a finger, and Magic extracts 4.34 um (26.04 um in
+  all, within the 1% of LVS).
+
+The gain falls short of the 60 dB first expected for the amplifier. The
+60 dB of the plan is a loop gain, and the loop bench prints a DC loop
+gain of only 50.9 dB at ss_m40C_1v20 and 5 mA, where the pass device runs
+near triode. The input shift between 0.1 and 5 mA in the table above is
+1.5 to 3.7 mV, or 1.7 to 4.1 mV at VOUT, against the 1.0 mV that the
+accuracy budget gives load regulation. The sizes are left as they are.
+More gain needs a longer M6 and M8 or a cascode, which moves the GATE
+pole and the stability work of section 1.
+
+6 Trim DAC
 ==========
 
-5.1 Unit current apart by process
+6.1 Unit current apart by process
 ---------------------------------
 
 The first five-corner run of the dac bench had the units (0.5 by 4 um)
@@ -247,7 +523,7 @@ start-up aid. With the extracted DAC the wake bench gives READY with
 VOUT in its band at 12.26 us, at tt_27C_1v26 with 5 mA and at
 ss_m40C_1v20 with 0.1 mA (``signoff sim signoff/larldo.toml wake``).
 
-5.2 Transfer at the five corners
+6.2 Transfer at the five corners
 --------------------------------
 
 The dac bench balances A against B with the latch on them and sweeps INN
@@ -306,7 +582,7 @@ against 0.75 mV. The cause is the unit area of 2 um2, which leaves about
 double the array. This was not done, and the accuracy_mismatch row
 carries the term.
 
-5.3 Layout
+6.3 Layout
 ----------
 
 layout/ldo_trim_dac.tcl places every device from the kit's generator.
@@ -328,7 +604,7 @@ substrate tie. The plot below is made by ``make layout-plots``.
 The block is 118 by 21 um (2428 um2 as signoff reports it). DRC and LVS
 pass in ``signoff run signoff/ldo_trim_dac.toml``.
 
-5.4 Layout failures
+6.4 Layout failures
 -------------------
 
 The first dummies had their gates on the ND rail and their sources and
@@ -342,13 +618,13 @@ forbids. The kit's DRC deck did not report it, and the project's own
 measurement of that rule did. The sheet now stops above the contacts on the rail
 side, with narrow straps down to them.
 
-5.5 Accuracy at ff_105C_1v32
+6.5 Accuracy at ff_105C_1v32
 ----------------------------
 
 The cal bench with the new DAC (``signoff sim signoff/larldo.toml cal
 --samples 0``, schematic) gives errors of +4.13, +2.25, +4.97, +3.58 and
 +7.05 mV at the five corners in the order of the table above, so the
-accuracy row is missed at ff_105C_1v32. The DAC before section 5.1 gives
+accuracy row is missed at ff_105C_1v32. The DAC before section 6.1 gives
 +7.09 mV there in the same bench, so the miss does not come from the DAC.
 It is the systematic error of note 2.1, which has grown past the figures
 given there. It is not fixed here.

@@ -19,8 +19,8 @@ XRB   B     CM    VSS  rppd  w=0.5u  l=100u  b=0
 * second stage, mirrored from the loads
 XM5   D7    A     VIN  VIN  sg13_lv_pmos  w=26u   l=0.13u  ng=6    $ about 75 uA, short l keeps A's pole high
 XM6   GATE  B     VIN  VIN  sg13_lv_pmos  w=26u   l=0.13u  ng=6
-XM7   D7    D7    VSS  VSS  sg13_lv_nmos  w=8u    l=0.35u  ng=2    $ mirror pole above 1 GHz
-XM8   GATE  D7    VSS  VSS  sg13_lv_nmos  w=8u    l=0.35u  ng=2
+XM7   D7    D7    VSS  VSS  sg13_lv_nmos  w=1u    l=0.5u   ng=1    $ D7 near mid GATE range, less systematic offset
+XM8   GATE  D7    VSS  VSS  sg13_lv_nmos  w=1u    l=0.5u   ng=1
 
 * Miller compensation, VOUT to A
 XCC   VOUT  NC    cap_cmim  w=50u  l=50u                            $ 3.75 pF, outer crossover near 30 MHz
@@ -34,14 +34,7 @@ XCB   B     VSS   cap_cmim  w=50u  l=50u                            $ to VSS, so
 * GATE damping
 * The Miller loop encloses the GATE and VOUT poles. RZ and CZ make GATE
 * resistive above 15 MHz, so that only VOUT integrates inside that loop.
-XRZ   GATE  NZ    VSS  rppd  w=1u    l=17.4u b=0                    $ 4.6 kOhm
+XRZ   GATE  NZ    VSS  rppd  w=1u    l=22.8u b=0                    $ about 6 kOhm
 XCZ   VIN   NZ    cap_cmim  w=70.7u l=70.7u                         $ 7.5 pF, keeps 0.1 mA phase above -180
-
-* wire loads
-XC1   A     VSS   cparasitic  c=10f
-XC2   B     VSS   cparasitic  c=10f
-XC3   GATE  VSS   cparasitic  c=15f
-XC4   CM    VSS   cparasitic  c=5f
-XC5   TAIL  VSS   cparasitic  c=5f
 
 .ends ldo_ea
