@@ -515,9 +515,11 @@ The units now take their gate (ND) from a diode of eight units of their
 own geometry. One copy of a bias finger (XCP, 5 uA) feeds a PMOS mirror
 whose output (3 of 8 fingers) drives the diode, so Iu is 0.23 uA. The
 ratio of the two figures fell to 0.116, and the unit current was set
-where step and range have about equal margin. The reference adds about 7 uA
-to the quiescent current, which the iq bench reads as 216 uA at
-tt_27C_1v26 (schematic, ``signoff sim signoff/larldo.toml iq``).
+where step and range have about equal margin. The reference draws about
+7 uA and the lower unit current saves about 2.6 uA. The iq bench reads
+256.8 uA at tt_27C_1v26 on the schematics against 254.6 uA in note 2.5,
+and 266.1 uA with the drawn amplifier and DAC (``signoff sim
+signoff/larldo.toml iq``, with and without ``--schematic``).
 The reference follows VBN and has no loop of its own, so it needs no
 start-up aid. With the extracted DAC the wake bench gives READY with
 VOUT in its band at 12.26 us, at tt_27C_1v26 with 5 mA and at
@@ -618,13 +620,15 @@ forbids. The kit's DRC deck did not report it, and the project's own
 measurement of that rule did. The sheet now stops above the contacts on the rail
 side, with narrow straps down to them.
 
-6.5 Accuracy at ff_105C_1v32
-----------------------------
+6.5 Accuracy with the new DAC
+-----------------------------
 
-The cal bench with the new DAC (``signoff sim signoff/larldo.toml cal
---samples 0``, schematic) gives errors of +4.13, +2.25, +4.97, +3.58 and
-+7.05 mV at the five corners in the order of the table above, so the
-accuracy row is missed at ff_105C_1v32. The DAC before section 6.1 gives
-+7.09 mV there in the same bench, so the miss does not come from the DAC.
-It is the systematic error of note 2.1, which has grown past the figures
-given there. It is not fixed here.
+The cal bench on the schematics (``signoff sim signoff/larldo.toml cal
+--schematic --samples 0``) gives +2.67 mV after trim at ff_105C_1v32 and
++1.15 mV at ss_m40C_1v20, against +2.62 and +1.07 mV with the DAC before
+note 6.1 (note 2.5). The DAC moves the accuracy by less than 0.1 mV.
+With the drawn amplifier, whose M7 and M8 are still drawn at 8/0.35 um,
+the same bench without ``--schematic`` gives +4.07, +2.24, +4.88, +3.55
+and +6.90 mV at the five corners in the order of the table in 6.2, so
+the accuracy row is missed at ff_105C_1v32. That is the ldo_ea layout
+item of signoff/pending, not the DAC.
