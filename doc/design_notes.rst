@@ -623,12 +623,26 @@ Both rows have their gate contacts on one ND rail between them and a
 substrate tie rail on the outer side, and the drains drop on Metal2 to
 horizontal Metal3 buses. The steering pairs, the bit inverters and the
 reference sit under the buses. Every N+ area lies within 4.7 um of a
-substrate tie. The plot below is made by ``make layout-plots``.
+substrate tie, and the wide-line rules hold (``make layout-rules``). The
+plot below is made by ``make layout-png``.
 
 .. image:: ldo_trim_dac_layout.png
 
 The block is 118 by 21 um (2428 um2 as signoff reports it). DRC and LVS
-pass in ``signoff run signoff/ldo_trim_dac.toml``.
+pass in ``signoff run signoff/ldo_trim_dac.toml``. The pins are labelled
+in the top cell as listed below.
+
+.. table:: Pins of the drawn DAC
+
+   ==================  =======  ==============================================
+   Port                Layer    Place
+   ==================  =======  ==============================================
+   A, B                Metal3   left ends of the A and B rails
+   T4 to T0, CAL       Metal2   bottom edge, under the column of each bit
+   VBN                 Metal1   gate strip of XCP, right of the columns
+   VIN                 Metal1   left end of the rail under the PMOS row
+   VSS                 Metal1   left end of the lower rail of the array
+   ==================  =======  ==============================================
 
 6.4 Layout failures
 -------------------
@@ -640,9 +654,9 @@ the far side from the rail, and VSS metal covers them.
 
 That VSS sheet first ended 0.21 um from the 1 um wide ND rail over a run
 of 4.7 um, which the wide-line rule (0.22 um over a run above 1 um)
-forbids. The kit's DRC deck did not report it, and the project's own
-measurement of that rule did. The sheet now stops above the contacts on the rail
-side, with narrow straps down to them.
+forbids. The kit's DRC deck did not report it, and ``make layout-rules``
+did. The sheet now stops above the contacts on the rail side, with
+narrow straps down to them.
 
 6.5 Accuracy with the new DAC
 -----------------------------
