@@ -665,8 +665,8 @@ The cal bench on the schematics (``signoff sim signoff/larldo.toml cal
 --schematic --samples 0``) gives +2.67 mV after trim at ff_105C_1v32 and
 +1.15 mV at ss_m40C_1v20, against +2.62 and +1.07 mV with the DAC before
 note 6.1 (note 2.5). The DAC moves the accuracy by less than 0.1 mV.
-With the drawn amplifier, whose M7 and M8 are still drawn at 8/0.35 um,
-the same bench without ``--schematic`` gives +4.07, +2.24, +4.88, +3.55
-and +6.90 mV at the five corners in the order of the table in 6.2, so
-the accuracy row is missed at ff_105C_1v32. That is the ldo_ea layout
-item of signoff/pending, not the DAC.
+With both the amplifier and the DAC extracted, the same bench without
+``--schematic`` gives +1.73, +1.15, -2.02, +1.82 and +2.66 mV at the five
+corners in the order of the table in 6.2, the search ends at code 15 at
+every corner, and the held error is at most +2.66 mV. Mismatch samples
+of the cal bench were not run with the new DAC.
