@@ -63,8 +63,11 @@ layout-rules: layout venv
 # Small committed views of the drawn blocks, made from their GDS
 layout-png: $(LAYOUT_CELLS:%=doc/%_layout.png)
 
+# the trim DAC is a long strip, so its view gets its own shape
+PLOT_SIZE_ldo_trim_dac := --width 1600 --height 320
+
 doc/%_layout.png: $(BUILD)/gds/%.gds layout/plot_gds.py | venv
-	$(VENV)/bin/python layout/plot_gds.py $< $@
+	$(VENV)/bin/python layout/plot_gds.py $(PLOT_SIZE_$*) $< $@
 
 # ----------------------------------------------------------------------------
 # Tests

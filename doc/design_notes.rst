@@ -661,3 +661,157 @@ where the pass device runs near triode. The input shift between 0.1 and
 against the 1.0 mV that the accuracy budget gives load regulation. The
 sizes are left as they are. More gain needs a longer M6 and M8 or a
 cascode, which moves the GATE pole and the stability work of section 1.
+
+6 Trim DAC
+==========
+
+6.1 Unit current apart by process
+---------------------------------
+
+The first five-corner run of the dac bench had the units (0.5 by 4 um)
+mirrored straight from VBN. It gave a largest step of 1.76 mV at VOUT
+at ff_105C_1v32, against 1.5 mV, and the narrowest range at
+ss_m40C_1v20, not at the corners where the plan put them. A scratch
+operating-point deck (not committed) showed the cause. The unit current
+was 0.30 uA at ss_m40C_1v20 and 0.40 uA at both ff corners, while the
+tail stayed between 47.7 and 50.9 uA. A unit differs from a bias finger
+(4 by 2 um) in both width and length, so the copy ratio moved with the
+process. With the step and range both set by Iu/gm1, no unit current
+could meet both figures: the largest step over the narrowest range was
+0.139 at the input, against the 0.135 that 1.35 mV over 10 mV allows.
+
+The units now take their gate (ND) from a diode of eight units of their
+own geometry. One copy of a bias finger (XCP, 5 uA) feeds a PMOS mirror
+whose output (3 of 8 fingers) drives the diode, so Iu is 0.23 uA. The
+ratio of the two figures fell to 0.116, and the unit current was set
+where step and range have about equal margin. The reference draws about
+7 uA and the lower unit current saves about 2.6 uA. The iq bench reads
+256.8 uA at tt_27C_1v26 on the schematics against 254.6 uA in note 2.5,
+and 266.1 uA with the drawn amplifier and DAC (``signoff sim
+signoff/larldo.toml iq``, with and without ``--schematic``).
+The reference follows VBN and has no loop of its own, so it needs no
+start-up aid. With the extracted DAC the wake bench gives READY with
+VOUT in its band at 12.26 us, at tt_27C_1v26 with 5 mA and at
+ss_m40C_1v20 with 0.1 mA (``signoff sim signoff/larldo.toml wake``).
+
+6.2 Transfer at the five corners
+--------------------------------
+
+The dac bench balances A against B with the latch on them and sweeps INN
+for every code with CAL high, then for code 16 with CAL low.
+dac_measure.py divides the offsets by the feedback ratio of 0.9 to give
+the step and range at VOUT. The plan sets the range at 10 mV and the step
+at 1.35 mV at the amplifier input, so the own rows dac_range and dac_step
+hold 11.11 mV and 1.5 mV at VOUT. The table below is from ``signoff run
+signoff/ldo_trim_dac.toml`` on the extracted layout, and the schematic
+gave the same figures to the last digit.
+
+.. table:: DAC transfer, extracted layout, no mismatch
+
+   ============  ===========  ============  ============  ===========  ============  =============
+   Corner        Step, VOUT   Least step    Range, VOUT   Step, INN    Range, INN    Half unit
+   ============  ===========  ============  ============  ===========  ============  =============
+   tt_27C_1v26   1.074 mV     0.907 mV      15.94 mV      0.967 mV     14.35 mV      0.474 step
+   ss_m40C_1v20  0.812 mV     0.676 mV      12.06 mV      0.731 mV     10.86 mV      0.475 step
+   ss_105C_1v20  1.266 mV     1.076 mV      18.83 mV      1.140 mV     16.94 mV      0.482 step
+   ff_m40C_1v32  0.923 mV     0.773 mV      13.68 mV      0.831 mV     12.31 mV      0.465 step
+   ff_105C_1v32  1.396 mV     1.201 mV      20.73 mV      1.256 mV     18.66 mV      0.475 step
+   ============  ===========  ============  ============  ===========  ============  =============
+
+At every corner the least step is the carry from code 15 to 16, about
+13% below the mean step, and the largest is from code 30 to 31, 3% above
+it. The steps grow toward both ends of the code range, where the input
+pair carries the most unequal currents at balance and its differential
+transconductance is lowest.
+
+The crossings were run once on the extracted layout with
+``signoff sim signoff/ldo_trim_dac.toml dac``. At ff_105C_1v32 with VIN
+1.20 V the largest step is 1.335 mV, and at ss_m40C_1v20 with VIN 1.32 V
+the range is 12.88 mV, both inside the corner figures. The DAC holds no
+passives, and the rppd loads of the first stage cancel out of a step
+referred to the input, so passives against transistors were not run.
+
+The own rows hold the step and range without mismatch, as the plan
+states them. Thirty mismatch samples of the extracted DAC were run once,
+outside CI, with a scratch copy of signoff/ldo_trim_dac.toml whose
+dac_step row had ``samples = 30``. The table below gives the spread.
+
+.. table:: DAC transfer over 30 mismatch samples, extracted layout
+
+   ============  =================  =================  =================  =================
+   Corner        Largest step       Least step         Mean step          Range, VOUT
+   ============  =================  =================  =================  =================
+   tt_27C_1v26   1.048 to 1.441 mV  0.512 to 1.005 mV  0.974 to 1.095 mV  14.55 to 16.83 mV
+   ff_105C_1v32  1.368 to 1.748 mV  0.803 to 1.315 mV  1.284 to 1.409 mV  19.16 to 21.74 mV
+   ============  =================  =================  =================  =================
+
+At ff_105C_1v32, 11 of the 30 samples have a step above 1.5 mV, so the
+quantisation term of the accuracy budget (half a step) reaches 0.87 mV
+against 0.75 mV. The cause is the unit area of 2 um2, which leaves about
+2% of current mismatch per unit and a standard deviation of 0.12 to
+0.13 mV on the least step. Four times the unit area would halve it and
+double the array. This was not done, and the accuracy_mismatch row
+carries the term.
+
+6.3 Layout
+----------
+
+layout/ldo_trim_dac.tcl places every device from the kit's generator.
+The 42 units stand in two rows of 23 slots at a 5 um pitch, with one
+dummy at each end. From each end to the centre, every half row holds the
+same sequence of S4, S3, S4, ND, S2, S4, S3, S4, ND, so each bit and the
+diode have their centroid on the centre line. The inner slots take S1 on
+a diagonal (left in the top row, right in the bottom row), S0 at the
+right in the top row, and a dummy at the left in the bottom row. The half
+unit fills the centre column, its two series units one above the other.
+Both rows have their gate contacts on one ND rail between them and a
+substrate tie rail on the outer side, and the drains drop on Metal2 to
+horizontal Metal3 buses. The steering pairs, the bit inverters and the
+reference sit under the buses. Every N+ area lies within 4.7 um of a
+substrate tie, and the wide-line rules hold (``make layout-rules``). The
+plot below is made by ``make layout-png``.
+
+.. image:: ldo_trim_dac_layout.png
+
+The block is 118 by 21 um (2428 um2 as signoff reports it). DRC and LVS
+pass in ``signoff run signoff/ldo_trim_dac.toml``. The pins are labelled
+in the top cell as listed below.
+
+.. table:: Pins of the drawn DAC
+
+   ==================  =======  ==============================================
+   Port                Layer    Place
+   ==================  =======  ==============================================
+   A, B                Metal3   left ends of the A and B rails
+   T4 to T0, CAL       Metal2   bottom edge, under the column of each bit
+   VBN                 Metal1   gate strip of XCP, right of the columns
+   VIN                 Metal1   left end of the rail under the PMOS row
+   VSS                 Metal1   left end of the lower rail of the array
+   ==================  =======  ==============================================
+
+6.4 Layout failures
+-------------------
+
+The first dummies had their gates on the ND rail and their sources and
+drains on VSS. LVS counted them as devices, because only dummies shorted
+on every terminal are dropped. The dummies now carry their gate contact on
+the far side from the rail, and VSS metal covers them.
+
+That VSS sheet first ended 0.21 um from the 1 um wide ND rail over a run
+of 4.7 um, which the wide-line rule (0.22 um over a run above 1 um)
+forbids. The kit's DRC deck did not report it, and ``make layout-rules``
+did. The sheet now stops above the contacts on the rail side, with
+narrow straps down to them.
+
+6.5 Accuracy with the new DAC
+-----------------------------
+
+The cal bench on the schematics (``signoff sim signoff/larldo.toml cal
+--schematic --samples 0``) gives +2.67 mV after trim at ff_105C_1v32 and
++1.15 mV at ss_m40C_1v20, against +2.62 and +1.07 mV with the DAC before
+note 6.1 (note 2.5). The DAC moves the accuracy by less than 0.1 mV.
+With both the amplifier and the DAC extracted, the same bench without
+``--schematic`` gives +1.73, +1.15, -2.02, +1.82 and +2.66 mV at the five
+corners in the order of the table in 6.2, the search ends at code 15 at
+every corner, and the held error is at most +2.66 mV. Mismatch samples
+of the cal bench were not run with the new DAC.
