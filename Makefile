@@ -17,7 +17,7 @@ WAKE_RUN    := $(BUILD)/signoff/larldo.sim.wake/spec/wake/$(WAKE_CORNER)_iload_$
 
 HELD_CORNERS := ss_m40C_1v20 ff_105C_1v32
 
-.PHONY: all rtl layout layout-rules layout-png venv test test-python test-rtl wake held-trim signoff clean
+.PHONY: all rtl layout layout-rules layout-png venv test test-python test-rtl wake held-trim crossings signoff clean
 
 all: rtl
 
@@ -97,6 +97,22 @@ held-trim: venv rtl
 	    $(SIGNOFF) sim signoff/larldo.toml cal --corner $$corner \
 	        --out $(BUILD)/held_trim/$$corner | tee $(BUILD)/held_trim_$$corner.log; \
 	done
+
+# ----------------------------------------------------------------------------
+# Record, each block at the crossings of its corner ranges
+# ----------------------------------------------------------------------------
+# Runs benches/crossings/runs.txt, CROSS_JOBS at a time, without mismatch,
+# and prints each run's row lines. A missed row is printed, not stopped on.
+CROSS_JOBS ?= 2
+
+crossings: venv rtl layout
+	@mkdir -p $(BUILD)/crossings
+	@grep -v '^#' benches/crossings/runs.txt | grep . | \
+	    xargs -P $(CROSS_JOBS) -L 1 sh -c 'out=$(BUILD)/crossings/$$0.$$1.$$2; rm -rf $$out; \
+	        $(SIGNOFF) sim benches/crossings/$$0.toml $$1 \
+	        --corner $$2 --samples 0 --out $$out > $$out.log 2>&1 || echo "crossings: $$0 $$1 $$2 failed"'
+	@for log in $(BUILD)/crossings/*.log; do echo "== $$(basename $$log .log)"; \
+	    grep -v '^Not a sign-off' $$log; done | tee $(BUILD)/crossings.txt
 
 # ----------------------------------------------------------------------------
 # Sign-off of every configuration

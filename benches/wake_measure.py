@@ -44,6 +44,16 @@ def crossing(time, values, level, rising, after=-np.inf):
     return None
 
 
+def last_crossing(time, values, level, rising):
+    """Last time where values crosses level in one direction."""
+    found, moment = None, -np.inf
+    while True:
+        moment = crossing(time, values, level, rising, after=moment)
+        if moment is None:
+            return found
+        found = moment
+
+
 def band_entry(time, vout, start, low, high):
     """Time of the last entry of vout into [low, high] after start."""
     inside = (vout >= low) & (vout <= high)
@@ -76,9 +86,13 @@ def measure(time, waves, vdd):
     low, high = TARGET_V - BAND_V, TARGET_V + BAND_V
     vout = waves["vout"]
 
-    enable = crossing(time, waves["en"], half, rising=True)
+    # a wake counts from the last rise of EN, so an EN pulse in the search
+    # is followed by a whole wake
+    enable = last_crossing(time, waves["en"], half, rising=True)
     if enable is None:
         raise MeasureError("EN never rises")
+    if waves["en"][-1] < half:
+        raise MeasureError("EN is low at the end of the run")
     ready = crossing(time, waves["ready"], half, rising=True, after=enable)
     if ready is None:
         raise MeasureError("READY never rises after EN")

@@ -47,8 +47,11 @@ all five corners, unless a row says otherwise.
      - Margin
      - Range at least +-10 mV at ff, -40 C, step at most 1.35 mV at ss,
        105 C
-     - Not run yet, because the DAC transfer bench is not written
-       (pending dac-transfer).
+     - dac in ``signoff run signoff/ldo_trim_dac.toml``, extracted DAC,
+       no mismatch: largest step at the input 1.140 mV at ss_105C_1v20
+       (1.266 mV at VOUT), narrowest range 10.86 mV at ss_m40C_1v20 and
+       12.31 mV at ff_m40C_1v32. Own rows dac_step and dac_range met at
+       every corner (doc/design_notes.rst, 6.2).
    * - R4
      - The residual of the search is one-sided
      - Margin

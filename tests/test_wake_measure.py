@@ -15,13 +15,15 @@ NAMES = ("v(vout)", "v(ready)", "v(cal)", "v(en)", "v(t4)", "v(t3)", "v(t2)", "v
 # Synthetic wake
 # ----------------------------------------------------------------------------
 
-def wake(ready_at=13e-6, code=0b10110, vout_points=None, end=20e-6, en_at=1e-6):
+def wake(ready_at=13e-6, code=0b10110, vout_points=None, end=20e-6, en_at=1e-6, en_pulse=None):
     """Piecewise-linear waveforms on a grid that holds every breakpoint."""
     if vout_points is None:
         vout_points = [(0, 0), (en_at, 0), (5e-6, 0.08), (9e-6, 0.03), (9.5e-6, 0.98),
                        (10e-6, 1.025), (14e-6, 1.005), (end - 1e-6, 1.002), (end, 1.004)]
     logic = {
-        "en": [(0, 0), (en_at, 0), (en_at + 2e-9, VDD), (end, VDD)],
+        "en": [(0, 0), (en_at, 0), (en_at + 2e-9, VDD), (end, VDD)] if en_pulse is None else
+              [(0, 0), (en_at, 0), (en_at + 2e-9, VDD), (en_pulse[0], VDD), (en_pulse[0] + 2e-9, 0),
+               (en_pulse[1], 0), (en_pulse[1] + 2e-9, VDD), (end, VDD)],
         "cal": [(0, VDD), (9e-6, VDD), (9e-6 + 2e-9, 0), (end, 0)],
         "ready": [(0, 0), (ready_at, 0), (ready_at + 2e-9, VDD), (end, VDD)] if ready_at else [(0, 0), (end, 0)],
     }
@@ -100,9 +102,26 @@ def test_entry_from_below(tmp_path):
     assert printed["vout_error_mv"] == pytest.approx(-1.0, abs=0.01)
 
 
+def test_wake_counts_from_last_enable(tmp_path):
+    # EN falls at 2 us and rises again at 3 us, so the wake counts from 3 us
+    result, printed = measure(tmp_path, ready_at=17e-6, en_pulse=(2e-6, 3e-6))
+    assert result.returncode == 0, result.stderr
+    assert printed["t_ready_us"] == pytest.approx(17.001 - 3.001, abs=0.002)
+
+
 # ----------------------------------------------------------------------------
 # Failures
 # ----------------------------------------------------------------------------
+
+def test_enable_low_at_end_fails(tmp_path):
+    time, waves = wake()
+    waves["en"] = np.where(time < 15e-6, waves["en"], 0.0)
+    write_waves(tmp_path / "wake.dat", time, waves)
+    result = run_script("wake_measure.py", env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": str(VDD)})
+    assert result.returncode != 0
+    assert "EN is low" in result.stderr
+    assert "t_ready_us" not in figures(result.stdout)
+
 
 def test_ready_never_rises_fails(tmp_path):
     result, printed = measure(tmp_path, ready_at=None)
