@@ -31,8 +31,10 @@ SEARCH_STOP = 1.05e-6
 SEARCH_READ = 1.0e-6
 
 # A 0.5 ns step cap is set on the search, because at ss, -40 C a trial
-# edge without it once ended in "timestep too small" at VIN.
+# edge without it once ended in "timestep too small" at VIN. A search run
+# that still stops short is run once more with a 0.4 ns cap.
 SEARCH_MAX_STEP = 0.5e-9
+RETRY_MAX_STEP = 0.4e-9
 
 # transient settling, used when the closed-loop .op does not converge
 SETTLE_SWITCH = 50e-9
@@ -45,6 +47,9 @@ PROBE_A = "xdut.xcore.a"
 PROBE_B = "xdut.xcore.b"
 
 ERROR_PATTERNS = re.compile(r"^\s*error\b|aborted|timestep too small", re.IGNORECASE)
+# an abort that a search retry may answer, one of each a retry
+RETRYABLE = (re.compile(r"timestep too small", re.IGNORECASE),
+             re.compile(r"^\s*tran simulation\(s\) aborted", re.IGNORECASE))
 
 
 class CalError(Exception):
@@ -167,6 +172,12 @@ def search_control(vdd):
         lines += [
             "reset",
             f"tran 1n {SEARCH_STOP:g} 0 {SEARCH_MAX_STEP:g}",
+            "let search_end = time[length(time) - 1]",
+            f"if search_end < {SEARCH_READ:g}",
+            f'  echo "cal_retry {bit} $&search_end"',
+            "  reset",
+            f"  tran 1n {SEARCH_STOP:g} 0 {RETRY_MAX_STEP:g}",
+            "end",
             f"meas tran cmp_bit{bit} find v(cmp) at={SEARCH_READ:g}",
             f"if cmp_bit{bit} > {threshold:g}",
             f"  let kept{bit} = 0",
@@ -283,7 +294,19 @@ def _number(text, what):
 
 
 def parse_log(text, vdd, temp, settle):
-    problems = [line.strip() for line in text.splitlines() if ERROR_PATTERNS.search(line)]
+    # ngspice writes its errors unbuffered, so they are counted, not placed:
+    # each retried search run forgives one abort and its "timestep too small"
+    retries = sum(1 for line in text.splitlines() if line.split()[:1] == ["cal_retry"])
+    problems = []
+    forgiven = [0] * len(RETRYABLE)
+    for line in text.splitlines():
+        if not ERROR_PATTERNS.search(line):
+            continue
+        kind = next((index for index, pattern in enumerate(RETRYABLE) if pattern.search(line)), None)
+        if kind is not None and forgiven[kind] < retries:
+            forgiven[kind] += 1
+            continue
+        problems.append(line.strip())
     if problems:
         raise CalError("ngspice reported: " + " | ".join(problems[:5]))
 
@@ -357,7 +380,8 @@ def parse_log(text, vdd, temp, settle):
 
     # closed-loop checks
     figures = {"code": code, "code_slip": code - static_code,
-               "static_margin_mv": min(abs(diff) for _, diff, _ in statics) * 1e3}
+               "static_margin_mv": min(abs(diff) for _, diff, _ in statics) * 1e3,
+               "retries": retries}
     table = []
     for label, figure, temperatures, _ in check_sets(temp):
         values = []
@@ -438,6 +462,8 @@ def main(argv=None):
         print(f"bit {bit}: trial {trial:05b}, CMP {cmp_v:.3f} V, {'kept' if kept else 'cleared'}")
         if not kept:
             trial &= ~(1 << bit)
+    if figures["retries"]:
+        print(f"search runs stopped short and run again at {RETRY_MAX_STEP * 1e9:g} ns: {figures['retries']}")
     for bit, diff, kept in statics:
         print(f"static bit {bit}: A - B {diff * 1e3:+.3f} mV, {'kept' if kept else 'cleared'}")
     for label, check_temp, supply, load, error in table:

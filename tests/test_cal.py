@@ -206,6 +206,47 @@ def test_damaged_log_fails(standin_run, tmp_path, damage):
     assert " = " not in result.stdout
 
 
+ABORT = ('doAnalyses: TRAN:  Timestep too small; time = 2.74159e-07, timestep = 6.25e-22: '
+         'trouble with node "vin"\ntran simulation(s) aborted\n')
+
+
+def _rerun(tmp_path, log):
+    _, rerun_env = run_folder(tmp_path)
+    return run_script("cal.py", "--top", STANDIN, "--ngspice", fake_ngspice(tmp_path, log), env=rerun_env)
+
+
+def test_retried_abort_passes(standin_run, tmp_path):
+    # errors come unbuffered, ahead of the echo lines of the run they stop
+    folder, _, first = standin_run
+    result = _rerun(tmp_path, ABORT + (folder / "cal.log").read_text() + "cal_retry 1 2.74159E-07\n")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == figures(first.stdout)
+    assert "run again at 0.4 ns: 1" in result.stdout
+
+
+@pytest.mark.parametrize("log", [
+    lambda good: ABORT + good,
+    lambda good: ABORT + ABORT + good + "cal_retry 1 2.74159E-07\n",
+    lambda good: ABORT + good + "cal_retry 1 2.74159E-07\nError: measure  cmp_bit1  find(AT) : out of interval\n",
+])
+def test_abort_without_retry_fails(standin_run, tmp_path, log):
+    folder, _, _ = standin_run
+    result = _rerun(tmp_path, log((folder / "cal.log").read_text()))
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_search_run_retried_when_short(standin_run):
+    folder, _, _ = standin_run
+    deck = (folder / "cal.sp").read_text()
+    runs = re.findall(r"^tran 1n (\S+) 0 (\S+)\nlet search_end = time\[length\(time\) - 1\]\n"
+                      r"if search_end < (\S+)\n  echo \"cal_retry (\d)", deck, flags=re.MULTILINE)
+    assert [int(bit) for *_, bit in runs] == [4, 3, 2, 1, 0]
+    for stop, step, read, _ in runs:
+        assert float(step) == pytest.approx(0.5e-9)
+        assert float(read) < float(stop)
+
+
 def test_undamaged_log_passes(standin_run, tmp_path):
     folder, _, first = standin_run
     _, rerun_env = run_folder(tmp_path)
