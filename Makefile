@@ -83,7 +83,7 @@ test-rtl:
 # ----------------------------------------------------------------------------
 # Main job, the whole regulator waking at typical
 # ----------------------------------------------------------------------------
-wake: venv rtl
+wake: venv rtl layout
 	$(SIGNOFF) sim signoff/larldo.toml wake --corner $(WAKE_CORNER) --at iload=$(WAKE_LOAD)
 	$(VENV)/bin/python benches/wake_plot.py $(WAKE_RUN)/wake.dat $(BUILD)/wake_tt.png
 	@echo "plot in $(BUILD)/wake_tt.png"
@@ -92,7 +92,7 @@ wake: venv rtl
 # Record, trim held across temperature with 30 mismatch samples
 # ----------------------------------------------------------------------------
 # Each corner takes about ten minutes; a missed row is printed, not stopped on.
-held-trim: venv rtl
+held-trim: venv rtl layout
 	@for corner in $(HELD_CORNERS); do \
 	    $(SIGNOFF) sim signoff/larldo.toml cal --corner $$corner \
 	        --out $(BUILD)/held_trim/$$corner | tee $(BUILD)/held_trim_$$corner.log; \

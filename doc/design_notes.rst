@@ -344,6 +344,21 @@ ss_105C_1v20`` and ldo_ea extracted, the 30 samples came within 0.29 to
 6.34 mV (A - B) of a threshold and slipped by -1 to +1 code. The own rows
 hold the slip to one code either way.
 
+2.7 Search run stopped short at ff, -40 C
+-----------------------------------------
+
+With the three blocks extracted, ``signoff sim signoff/larldo.toml cal
+--corner ff_m40C_1v32`` lost mismatch sample 15: the transient of bit 1
+ended at 274 ns, on the falling CLK edge, in "timestep too small" at VIN,
+and accuracy_mismatch had no value. The same run with a step cap of 0.25,
+0.4 or 1 ns in place of 0.5 ns went through and gave the same decision
+(CMP 0.08 uV, bit kept), so the stop is a numerical one of that time grid,
+not of the circuit. cal.py now checks the end time of each search run and
+runs a run that stopped short once more with a 0.4 ns cap. It forgives
+one abort for each such rerun, prints how many there were, and still fails
+on a rerun that stops too. Sample 15 then ends at code 15 with an error of
++1.14 mV.
+
 3 Latch
 =======
 

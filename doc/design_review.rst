@@ -137,8 +137,12 @@ entered below with its run.
      - Blocks
      - Extracted netlists of ldo_ea, ldo_trim_dac and ldo_latch in place
        of their schematics
-     - Not built yet, because no core layout exists (pending extracted-
-       core).
+     - ``signoff sim signoff/larldo.toml BENCH --corner NAME`` at the
+       five corners, each run's cells file naming the three blocks as
+       extracted by Magic: accuracy -2.02 to +2.66 mV, accuracy_mismatch
+       on 30 samples inside -3.30 to +3.76 mV, psrr at least 31.5 dB,
+       phase margin at least 46.6 deg, gain margin at least 16.4 dB at
+       both loads. Met (README.md, section 2).
 
 The changes made for R8 and R12 were reviewed again in the same way.
 Cases R14 to R19 were raised against them, and each held. Their runs are
