@@ -356,8 +356,10 @@ and accuracy_mismatch had no value. The same run with a step cap of 0.25,
 not of the circuit. cal.py now checks the end time of each search run and
 runs a run that stopped short once more with a 0.4 ns cap. It forgives
 one abort for each such rerun, prints how many there were, and still fails
-on a rerun that stops too. Sample 15 then ends at code 15 with an error of
-+1.14 mV.
+on a rerun that stops too. The whole corner was run again with that
+change: sample 15 took one rerun and ended at code 15 with an error of
++1.14 mV, and the 30 samples gave accuracy_mismatch -1.29 to +2.73 mV and
+held_trim_mismatch -3.67 to +3.73 mV.
 
 3 Latch
 =======
