@@ -46,6 +46,14 @@ SETTLE_AVERAGE = 0.5e-6
 PROBE_A = "xdut.xcore.a"
 PROBE_B = "xdut.xcore.b"
 
+# the amplifier's input pair in the top wiring; a crossing run may shift
+# the threshold of its INP side to stand for an offset past the DAC range
+EA_PATH = "xdut.xcore.xea"
+EA_CELL = "ldo_ea"
+PAIR_GATE = "INP"
+PAIR_MODEL = "sg13_lv_nmos"
+SHIFT_VARIABLE = "SIGNOFF_INP_VT_SHIFT"
+
 ERROR_PATTERNS = re.compile(r"^\s*error\b|aborted|timestep too small", re.IGNORECASE)
 # an abort that a search retry may answer, one of each a retry
 RETRYABLE = (re.compile(r"timestep too small", re.IGNORECASE),
@@ -140,6 +148,71 @@ Bload  vout 0 I = {{load_current}} * min(1, max(0, v(vout) / 0.2))
             f"Xt{bit}_buffer t{bit} t{bit}_source vin 0 sg13g2_buf_1\n")
     lines.append("Xcmp_load cmp_buffered cmp vin 0 sg13g2_buf_1\n")
     return "\n".join(lines)
+
+
+def _subckt_lines(text, name):
+    """Body lines of subcircuit NAME, continuations joined, or None."""
+    lines = []
+    inside = False
+    found = False
+    for raw in text.splitlines():
+        stripped = raw.strip()
+        fields = stripped.split()
+        if not inside:
+            if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name.lower():
+                if found:
+                    raise CalError(f"subcircuit {name} is defined twice")
+                inside = found = True
+                lines = []
+            continue
+        if fields[:1] and fields[0].lower() == ".subckt":
+            raise CalError(f"subcircuit {name} has no .ends before the next .subckt")
+        if fields[:1] and fields[0].lower() == ".ends":
+            inside = False
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        elif stripped and not stripped.startswith("*"):
+            lines.append(stripped)
+    if inside:
+        raise CalError(f"subcircuit {name} has no .ends")
+    return lines if found else None
+
+
+def pair_devices(text, cell=EA_CELL, gate=PAIR_GATE, model=PAIR_MODEL):
+    """Names of the kit devices of CELL whose gate is GATE, in lower case."""
+    body = _subckt_lines(text, cell)
+    if body is None:
+        raise CalError(f"the netlist defines no {cell}")
+    names = []
+    for line in body:
+        fields = line.split()
+        # Xname drain gate source bulk model parameters
+        if len(fields) < 6 or not fields[0].lower().startswith("x"):
+            continue
+        if fields[5].lower() == model and fields[2].lower() == gate.lower():
+            names.append(fields[0].lower())
+    if not names:
+        raise CalError(f"no {model} of {cell} has its gate on {gate}")
+    return names
+
+
+def shift_lines(names, shift):
+    """Threshold shift of the named devices; a reset undoes it."""
+    return [f"alter @n.{EA_PATH}.{name}.n{PAIR_MODEL}[delvto]={shift:g}" for name in names]
+
+
+def _after_resets(lines, extra):
+    """EXTRA after every reset of LINES, at the reset's indent."""
+    if not extra:
+        return lines
+    out = []
+    for line in lines:
+        out.append(line)
+        if line.strip() == "reset":
+            indent = line[:len(line) - len(line.lstrip())]
+            out += [indent + item for item in extra]
+    return out
 
 
 def _alter(name, value):
@@ -255,15 +328,15 @@ def check_sets(temp):
             ("held", "held_error_mv", other_temperatures(temp), True))
 
 
-def control(vdd, temp, settle, probe_a=PROBE_A, probe_b=PROBE_B):
+def control(vdd, temp, settle, probe_a=PROBE_A, probe_b=PROBE_B, shift=()):
     found = [f"$&kept{bit}" for bit in BITS]
     reset_levels = [(RESET_CODE >> bit) & 1 for bit in BITS]
-    lines = [".control", "set num_threads=1"]
-    lines += search_control(vdd)
-    lines += static_control(probe_a, probe_b)
+    body = search_control(vdd)
+    body += static_control(probe_a, probe_b)
     for label, _, temperatures, move_temp in check_sets(temp):
         levels = reset_levels if label == "untrimmed" else found
-        lines += check_control(label, levels, temperatures, settle, move_temp)
+        body += check_control(label, levels, temperatures, settle, move_temp)
+    lines = [".control", "set num_threads=1"] + _after_resets(body, list(shift))
     lines += ['echo "cal_done"', ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -432,12 +505,19 @@ def main(argv=None):
                 raise CalError(f"no file at {path}")
         if not os.path.isdir(run_dir):
             raise CalError(f"no folder at {run_dir}")
+        shift = ()
+        shift_v = None
+        if os.environ.get(SHIFT_VARIABLE) is not None:
+            shift_v = _number(os.environ[SHIFT_VARIABLE], SHIFT_VARIABLE)
+            with open(netlist) as handle:
+                pair = pair_devices(handle.read())
+            shift = shift_lines(pair, shift_v)
 
         deck = os.path.join(run_dir, DECK_NAME)
         with open(deck, "w") as handle:
             handle.write(circuit(header, netlist, top, stdcell, vdd, vref))
             handle.write("\n")
-            handle.write(control(vdd, temp, args.settle))
+            handle.write(control(vdd, temp, args.settle, shift=shift))
 
         started = time.monotonic()
         # ngspice writes its notes to stderr unbuffered, and they would split
@@ -456,6 +536,9 @@ def main(argv=None):
         return 1
 
     print(f"search at VIN {vdd:g} V and {temp:g} C, {elapsed:.1f} s of ngspice, VOUT by {args.settle}")
+    if shift_v is not None:
+        print(f"threshold of the {PAIR_GATE} side of the input pair shifted by {shift_v * 1e3:+g} mV "
+              f"on {len(shift)} devices")
     trial = 0
     for bit, cmp_v, kept in decisions:
         trial |= 1 << bit

@@ -832,3 +832,82 @@ With both the amplifier and the DAC extracted, the same bench without
 corners in the order of the table in 6.2, the search ends at code 15 at
 every corner, and the held error is at most +2.66 mV. Mismatch samples
 of the cal bench were not run with the new DAC.
+
+7 Crossings
+===========
+
+7.1 Runs
+--------
+
+``make crossings`` runs the shortest bench of each block once, outside
+CI, at the crossings that the ranges of the specification allow
+(benches/crossings/runs.txt, configurations in benches/crossings/). The
+corners are slow MOS, -40 C and VIN 1.32 V with the slow resistor and
+capacitor corner; fast MOS, 105 C and 1.20 V with the fast one; slow MOS
+at 105 C with the fast resistors and capacitors; and fast MOS at -40 C
+with the slow ones. The runs have no mismatch, and ldo_ea, ldo_trim_dac
+and ldo_latch are their extracted layouts (signoff prints "on the
+schematic" because the other blocks are schematics). The table below
+gives the worst figure of each run of 2026-12-25, over both loads where
+the bench has two.
+
+.. table:: Crossing runs, extracted core, no mismatch
+
+   =========================  ===============  ==============  ===================  ===================
+   Row (bench)                ss_m40C_1v32     ff_105C_1v20    ss_105C_1v20_rcbcs   ff_m40C_1v32_rcwcs
+   =========================  ===============  ==============  ===================  ===================
+   phase_margin (loop)        48.2 deg         57.0 deg        51.2 deg             57.5 deg
+   gain_margin (loop)         18.5 dB          21.4 dB         24.6 dB              15.3 dB
+   ring_decay (step_small)    0.173            0.104           0.159                0.070
+   headroom                   367.7 mV         563.2 mV        396.3 mV             512.0 mV
+   quiescent (iq)             197.2 uA         319.0 uA        247.2 uA             257.9 uA
+   latch_delay (latch)        29.5 ns          12.9 ns         13.9 ns              26.6 ns
+   dac_step (dac)             0.867 mV         1.335 mV        1.266 mV             0.923 mV
+   dac_range (dac)            12.88 mV         19.83 mV        18.83 mV             13.68 mV
+   ea_gain (ea)               48.0 dB          40.5 dB         41.4 dB              47.2 dB
+   wake                       12.26 us         12.25 us        12.26 us             12.26 us
+   function (wake)            +1.07 mV         +1.82 mV        -2.26 mV             +1.64 mV
+   =========================  ===============  ==============  ===================  ===================
+
+Every row is met at every crossing, so no block needed mending and no
+crossing became a row of its own. The lowest gain margin, 15.3 dB with
+the fast MOS and the slow resistors and capacitors at 5 mA, is 1.1 dB
+under the 16.4 dB of ff_m40C_1v32 and keeps 5.3 dB above the 10 dB row.
+The latch and the loop are slowest at ss_m40C_1v32, as at ss_m40C_1v20.
+
+7.2 EN low in the search
+------------------------
+
+benches/wake_retoggle.sp raises EN at 1 us, takes it low at 6.6 us, in
+the middle of the trim search, and raises it again at 8 us. wake_measure.py
+counts from the last rising edge of EN and fails when EN is low at the
+end. At tt_27C_1v26 a whole new wake follows: READY at 12.26 us after the
+last edge at both loads and VOUT within -0.55 to +1.34 mV of 1.000 V
+(rows retoggle_wake and retoggle_function, met).
+
+7.3 Offset past the DAC range
+-----------------------------
+
+No bench source can place an offset inside the amplifier without
+standing between blocks. The first cut of this case shifted the bench
+reference by +-30 mV instead. The search compares A with B while CAL
+ties INN to VREF, so a shift of VREF is common to both inputs: both runs
+ended at code 15 and VOUT simply followed VREF (+35.05 and -34.21 mV).
+That case is replaced. cal.py now reads an optional corner parameter,
+inp_vt_shift, and after each reset of its deck alters the threshold
+(delvto) of every kit NMOS of ldo_ea whose gate is INP, 18 devices in
+the extracted layout. A shift of 20 mV is about three times the range of
+7.2 mV at the amplifier input at tt_27C_1v26. The cases are listed
+below, and their accuracy rows miss as they must.
+
+.. table:: Calibration with an offset past the DAC range, tt_27C_1v26
+
+   ============  =====  =============  ============  ============
+   INP shift     code   untrimmed      trimmed       held
+   ============  =====  =============  ============  ============
+   +20 mV        00000  -24.00 mV      -7.88 mV      -10.35 mV
+   -20 mV        11111  +23.01 mV      +7.21 mV      +10.16 mV
+   ============  =====  =============  ============  ============
+
+Every bit of each search went the same way, the static search on .op
+agreed (code_slip 0), and cal.py printed the error that is left.

@@ -285,3 +285,79 @@ def test_broken_circuit_fails(tmp_path):
     result = run_script("cal.py", "--top", top, env=env)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+# ----------------------------------------------------------------------------
+# Threshold shift on the INP side of the input pair
+# ----------------------------------------------------------------------------
+
+PAIR_CELLS = """* two-unit pair as a test input
+.subckt ldo_ea VIN VSS INP INN VBN A B GATE VOUT
+XM1a A INP TAIL VSS sg13_lv_nmos w=5u l=1.1u ng=1
+XM2a B INN TAIL VSS sg13_lv_nmos w=5u l=1.1u ng=1
+x9 tail inp a vss sg13_lv_nmos
++ w=5u l=1.1u
+XM3 A INP VIN VIN sg13_lv_pmos w=5u l=0.56u
+XD  VSS VSS VSS VSS sg13_lv_nmos w=1u l=0.5u
+.ends ldo_ea
+.subckt ldo_other A INP B C sg13_lv_nmos
+XM9 A INP B C sg13_lv_nmos w=1u l=1u
+.ends ldo_other
+"""
+
+
+def test_pair_devices_inp_gates_only():
+    assert cal.pair_devices(PAIR_CELLS) == ["xm1a", "x9"]
+
+
+@pytest.mark.parametrize("text", [
+    "* no cells\n",
+    PAIR_CELLS.replace("INP TAIL", "INN TAIL").replace("tail inp", "tail inn"),
+    PAIR_CELLS.replace(".ends ldo_ea\n", ""),
+    PAIR_CELLS + PAIR_CELLS,
+])
+def test_pair_devices_fails_without_one_pair(text):
+    with pytest.raises(cal.CalError):
+        cal.pair_devices(text)
+
+
+@pytest.mark.parametrize("shift, value", [(0.03, "0.03"), (-0.03, "-0.03"), (0.015, "0.015")])
+def test_shift_lines_value_and_path(shift, value):
+    assert cal.shift_lines(["x9"], shift) == [
+        f"alter @n.xdut.xcore.xea.x9.nsg13_lv_nmos[delvto]={value}"]
+
+
+def _shift_run(tmp_path, standin_run, shift, cells=PAIR_CELLS):
+    folder, _, _ = standin_run
+    rerun_folder, env = run_folder(tmp_path)
+    (rerun_folder / "cells.spice").write_text(cells)
+    env["SIGNOFF_INP_VT_SHIFT"] = shift
+    result = run_script("cal.py", "--top", STANDIN, "--ngspice",
+                        fake_ngspice(tmp_path, (folder / "cal.log").read_text()), env=env)
+    return rerun_folder, result
+
+
+def test_shift_follows_every_reset(standin_run, tmp_path):
+    rerun_folder, result = _shift_run(tmp_path, standin_run, "0.03")
+    assert result.returncode == 0, result.stderr
+    lines = (rerun_folder / "cal.sp").read_text().splitlines()
+    resets = [index for index, line in enumerate(lines) if line.strip() == "reset"]
+    assert len(resets) >= 5 + 5 + 3 * 4
+    for index in resets:
+        assert [line.strip() for line in lines[index + 1:index + 3]] == [
+            "alter @n.xdut.xcore.xea.xm1a.nsg13_lv_nmos[delvto]=0.03",
+            "alter @n.xdut.xcore.xea.x9.nsg13_lv_nmos[delvto]=0.03"]
+    assert sum("delvto" in line for line in lines) == 2 * len(resets)
+    assert "shifted by +30 mV on 2 devices" in result.stdout
+
+
+def test_no_shift_without_variable(standin_run):
+    folder, _, _ = standin_run
+    assert "delvto" not in (folder / "cal.sp").read_text()
+
+
+@pytest.mark.parametrize("shift, cells", [("30m", PAIR_CELLS), ("", PAIR_CELLS), ("0.03", "* no cells\n")])
+def test_garbled_shift_fails(standin_run, tmp_path, shift, cells):
+    _, result = _shift_run(tmp_path, standin_run, shift, cells)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
