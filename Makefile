@@ -85,7 +85,8 @@ test-rtl:
 # ----------------------------------------------------------------------------
 wake: venv rtl layout
 	$(SIGNOFF) sim signoff/larldo.toml wake --corner $(WAKE_CORNER) --at iload=$(WAKE_LOAD)
-	$(VENV)/bin/python benches/wake_plot.py $(WAKE_RUN)/wake.dat $(BUILD)/wake_tt.png
+	$(VENV)/bin/python benches/wake_plot.py $(WAKE_RUN)/wake.dat $(BUILD)/wake_tt.png \
+	    --title "wake at $(WAKE_CORNER), $(WAKE_LOAD)A, ldo_ea, ldo_trim_dac and ldo_latch extracted"
 	@echo "plot in $(BUILD)/wake_tt.png"
 
 # ----------------------------------------------------------------------------

@@ -48,7 +48,7 @@ def main(argv=None):
     parser.add_argument("file", help="wake.dat written by the wake bench")
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("--vdd", type=float, default=1.26, help="logic supply in V")
-    parser.add_argument("--title", default="wake at tt_27C_1v26, schematic")
+    parser.add_argument("--title", default="wake at tt_27C_1v26")
     args = parser.parse_args(argv)
 
     try:
