@@ -540,6 +540,23 @@ into the next. The window now starts where the load control leaves its
 old level by 5% and ends where the next edge starts. A test with a
 400 ns edge covers it.
 
+4.3 Swapped input pair not counted as caught
+--------------------------------------------
+
+tests/faults/ea_inputs_swapped.patch swaps the input pair of ldo_ea in
+the schematic and the layout, aimed at phase_margin of
+signoff/larldo.toml. ``signoff run signoff/larldo.toml --only faults``
+(1149 s) failed it: tian.py found a loop gain of the wrong sign at 1 Hz
+in all ten runs and stopped, and signoff counts a fault as caught only
+where an item goes from a value that passes to a value that fails, not to
+an error. The case stays in the configuration and is listed as a miss in
+signoff/pending. The circuit fault that is caught is
+tests/faults/ea_load_tenth.patch in signoff/ldo_ea.toml: RA and RB drawn
+a tenth of their length in the schematic and the layout script, which
+keeps DRC and LVS clean and gives ea_gain 28.4 to 35.9 dB against 38 dB
+at every corner and both loads (``signoff run signoff/ldo_ea.toml
+--only faults``, both faults of that file caught).
+
 5 Layout
 ========
 

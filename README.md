@@ -110,15 +110,17 @@ the soft start, and READY rises at 13.25 us, 12.25 us after EN.
 
 ![wake at tt_27C_1v26](doc/wake_tt.png)
 
-Three faults are planted in copies of the project by `signoff run`, each
-a patch under tests/faults/ that must fail the check named beside it in
-the table below.
+Four faults are planted in copies of the project by `signoff run`, each
+a patch under tests/faults/ that must turn the check named beside it in
+the table below from pass to fail. One of them is not caught that way
+and is listed as a miss in signoff/pending.
 
-| Patch | Slip | Caught by |
-|---|---|---|
-| decap_esr_decimal.patch | decap series resistors ten times too long | gain_margin, signoff/larldo.toml |
-| ea_inputs_swapped.patch | ldo_ea input pair swapped in schematic and layout | phase_margin, signoff/larldo.toml |
-| ea_pair_gate_open.patch | one gate of the drawn input pair left open | LVS, signoff/ldo_ea.toml |
+| Patch | Slip | Aimed at | Result |
+|---|---|---|---|
+| decap_esr_decimal.patch | decap series resistors ten times too long | gain_margin, signoff/larldo.toml | caught |
+| ea_load_tenth.patch | ldo_ea load resistors a tenth of their length, schematic and layout | ea_gain, signoff/ldo_ea.toml | caught, 28.4 to 35.9 dB at every corner and load |
+| ea_pair_gate_open.patch | one gate of the drawn input pair left open | LVS, signoff/ldo_ea.toml | caught |
+| ea_inputs_swapped.patch | ldo_ea input pair swapped in schematic and layout | phase_margin, signoff/larldo.toml | missed: the loop bench stops with a loop gain of the wrong sign, which is an error, not a failed value |
 
 The open items, each with its reason, are in signoff/pending. The design
 failures met so far are in doc/design_notes.rst, and the review findings
