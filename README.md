@@ -167,8 +167,8 @@ are in doc/design_notes.rst, sections 2.2 and 7.
 
 CI runs `.ci/run`, which installs its packages, runs `make test` and then
 `signoff run` on each configuration in signoff/, and prints
-signoff/pending. One run on a fresh clone took 349 s (about 6 minutes) on
-two cores.
+signoff/pending. One run on a fresh clone of 2026-12-25, with an empty
+HOME, ended green after 14 minutes of wall time, as its last line printed.
 
 ## 5 Files
 
