@@ -219,6 +219,11 @@ def _alter(name, value):
     return f"alterparam {name}={value}"
 
 
+def _decide(value, kept, threshold):
+    """KEPT is 0 where VALUE is above THRESHOLD, else 1."""
+    return [f"if {value} > {threshold:g}", f"  let {kept} = 0", "else", f"  let {kept} = 1", "end"]
+
+
 def _code_lines(prefix, levels):
     return [_alter(f"{prefix}{bit}", level) for bit, level in zip(BITS, levels)]
 
@@ -252,11 +257,7 @@ def search_control(vdd):
             f"  tran 1n {SEARCH_STOP:g} 0 {RETRY_MAX_STEP:g}",
             "end",
             f"meas tran cmp_bit{bit} find v(cmp) at={SEARCH_READ:g}",
-            f"if cmp_bit{bit} > {threshold:g}",
-            f"  let kept{bit} = 0",
-            "else",
-            f"  let kept{bit} = 1",
-            "end",
+            *_decide(f"cmp_bit{bit}", f"kept{bit}", threshold),
             f'echo "cal_bit {bit} $&cmp_bit{bit} $&kept{bit}"',
             "destroy all",
         ]
@@ -278,11 +279,7 @@ def static_control(probe_a, probe_b):
             "reset",
             "op",
             f"let static_diff{bit} = v({probe_a}) - v({probe_b})",
-            f"if static_diff{bit} > 0",
-            f"  let static{bit} = 0",
-            "else",
-            f"  let static{bit} = 1",
-            "end",
+            *_decide(f"static_diff{bit}", f"static{bit}", 0),
             f'echo "cal_static {bit} $&static_diff{bit} $&static{bit} $curplot"',
             "destroy all",
         ]
@@ -366,6 +363,18 @@ def _number(text, what):
     return value
 
 
+def _checked_code(decisions, code_bits, threshold, search, bit_name, quantity, code_name):
+    """The code of one search, after its decisions and code line agree."""
+    if [bit for bit, _, _ in decisions] != list(BITS):
+        raise CalError(f"{search} decisions for bits {[bit for bit, _, _ in decisions]}, expected 4 to 0")
+    for bit, value, kept in decisions:
+        if kept != int(value <= threshold):
+            raise CalError(f"{bit_name} {bit} kept {kept} with {quantity} at {value:.4g} V")
+    if code_bits is None or code_bits != [kept for _, _, kept in decisions]:
+        raise CalError(f"{code_name} line missing or not the {search} decisions")
+    return int("".join(str(bit) for bit in code_bits), 2)
+
+
 def parse_log(text, vdd, temp, settle):
     # ngspice writes its errors unbuffered, so they are counted, not placed:
     # each retried search run forgives one abort and its "timestep too small"
@@ -431,25 +440,8 @@ def parse_log(text, vdd, temp, settle):
         elif fields[0] == "cal_done":
             done = True
 
-    # search
-    if [bit for bit, _, _ in decisions] != list(BITS):
-        raise CalError(f"search decisions for bits {[bit for bit, _, _ in decisions]}, expected 4 to 0")
-    for bit, cmp_v, kept in decisions:
-        if kept != int(cmp_v <= vdd / 2):
-            raise CalError(f"bit {bit} kept {kept} with CMP at {cmp_v:.4g} V")
-    if code_bits is None or code_bits != [kept for _, _, kept in decisions]:
-        raise CalError("final code line missing or not the decisions")
-    code = int("".join(str(bit) for bit in code_bits), 2)
-
-    # static search
-    if [bit for bit, _, _ in statics] != list(BITS):
-        raise CalError(f"static decisions for bits {[bit for bit, _, _ in statics]}, expected 4 to 0")
-    for bit, diff, kept in statics:
-        if kept != int(diff <= 0):
-            raise CalError(f"static bit {bit} kept {kept} with A - B at {diff:.4g} V")
-    if static_bits is None or static_bits != [kept for _, _, kept in statics]:
-        raise CalError("static code line missing or not the static decisions")
-    static_code = int("".join(str(bit) for bit in static_bits), 2)
+    code = _checked_code(decisions, code_bits, vdd / 2, "search", "bit", "CMP", "final code")
+    static_code = _checked_code(statics, static_bits, 0, "static", "static bit", "A - B", "static code")
 
     # closed-loop checks
     figures = {"code": code, "code_slip": code - static_code,

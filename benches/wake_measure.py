@@ -31,8 +31,8 @@ def read_waves(path):
 # Crossings and averages
 # ----------------------------------------------------------------------------
 
-def crossing(time, values, level, rising, after=-np.inf):
-    """First time after `after` where values crosses level in one direction."""
+def crossings(time, values, level, rising, after=-np.inf):
+    """Times after `after` where values crosses level in one direction, in order."""
     above = values > level
     for index in np.flatnonzero(above[:-1] != above[1:]):
         if above[index + 1] != rising or time[index + 1] <= after:
@@ -40,18 +40,20 @@ def crossing(time, values, level, rising, after=-np.inf):
         low, high = values[index], values[index + 1]
         moment = time[index] + (level - low) / (high - low) * (time[index + 1] - time[index])
         if moment > after:
-            return moment
-    return None
+            yield moment
+
+
+def crossing(time, values, level, rising, after=-np.inf):
+    """First time after `after` where values crosses level in one direction."""
+    return next(crossings(time, values, level, rising, after), None)
 
 
 def last_crossing(time, values, level, rising):
     """Last time where values crosses level in one direction."""
-    found, moment = None, -np.inf
-    while True:
-        moment = crossing(time, values, level, rising, after=moment)
-        if moment is None:
-            return found
-        found = moment
+    found = None
+    for found in crossings(time, values, level, rising):
+        pass
+    return found
 
 
 def band_entry(time, vout, start, low, high):
