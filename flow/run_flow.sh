@@ -10,8 +10,9 @@ flow=$root/flow
 # ----------------------------------------------------------------------------
 # Run folder
 # ----------------------------------------------------------------------------
-# ORFS writes results, logs and reports under its work folder, which is kept
-# out of the project tree and out of the installed flow.
+# ORFS writes results, logs and reports under its work folder. That folder is
+# the bench's own, or build/ by hand, never a tracked folder or the installed
+# flow.
 run=${SIGNOFF_DIR:-$root/build/sar_flow}/orfs
 rm -rf "$run"
 mkdir -p "$run"
