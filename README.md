@@ -134,6 +134,49 @@ line is signed off. Until every row is met, a run ends in SIGNOFF OPEN with
 the unmet rows taken from signoff/pending. The limits in
 signoff/larldo.limits.toml are a locked copy and are not edited here.
 
+### 3.1 How a bench reaches the circuit
+
+signoff/larldo.toml lists the eight leaf blocks under `[library]` and the
+three drawn ones again under `[[cell]]` with their GDS, so signoff builds
+one netlist in which ldo_ea, ldo_trim_dac and ldo_latch are Magic
+extractions with their capacitance and the other five are the schematics of
+spice/. For every corner it writes a header with the kit's model sections,
+the temperature and the parameters `vdd`, `vref` and `iload`, and runs each
+deck of benches/ beside that netlist. A deck includes benches/fixture.inc,
+which instantiates the top-level wiring spice/larldo_analog.spice with the
+supply behind 0.5 Ohm, the 0.9 V reference behind 1 kOhm, the 10 uA bias
+current and the VCO load of 0.5 pF with its current sink. The logic inputs
+come either from benches/static_logic.inc (run with code 01111, driven by
+kit buffers) or from the SAR itself in Icarus through d_cosim
+(benches/larldo_sar_cosim.inc). A command bench (cal, model) writes its own
+deck from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and prints its figures,
+and the SAR benches and flow take no corner. Every bench prints its figures
+as `name = number`, and a post script, where there is one, reads the
+bench's data file and prints the figures that a `.meas` cannot give.
+
+### 3.2 Benches
+
+The benches, the rows they feed and the command that runs each of them
+alone at one corner are listed in the table below. The SAR benches and the
+flow take no corner, so their command has none.
+
+| Bench | Deck or command | Post script | Rows fed | Alone at one corner |
+|---|---|---|---|---|
+| headroom | benches/headroom.sp | | headroom | `signoff sim signoff/larldo.toml headroom --corner ss_m40C_1v20` |
+| psrr | benches/psrr.sp | | psrr, psrr_stretch | `signoff sim signoff/larldo.toml psrr --corner ss_105C_1v20` |
+| noise | benches/noise.sp | | noise, noise_stretch | `signoff sim signoff/larldo.toml noise --corner ss_105C_1v20` |
+| wake | benches/wake.sp | benches/wake_measure.py | wake, function_typical, function | `signoff sim signoff/larldo.toml wake --corner tt_27C_1v26` |
+| loop | benches/loop.sp | benches/tian.py | phase_margin, gain_margin | `signoff sim signoff/larldo.toml loop --corner ff_m40C_1v32` |
+| iq | benches/iq.sp | | quiescent | `signoff sim signoff/larldo.toml iq --corner ff_105C_1v32` |
+| cal | benches/cal.py | | accuracy, accuracy_mismatch, untrimmed_error, held_trim, held_trim_mismatch, search_slip, search_slip_mismatch, search_margin | `signoff sim signoff/larldo.toml cal --corner tt_27C_1v26` |
+| step | benches/step.sp | benches/step_measure.py | step_undershoot, step_overshoot, step_ring | `signoff sim signoff/larldo.toml step --corner ss_m40C_1v20` |
+| step_small | benches/step_small.sp | benches/step_measure.py | ring_decay | `signoff sim signoff/larldo.toml step_small --corner ss_m40C_1v20` |
+| latch | benches/latch.sp | | latch_high, latch_low, latch_delay | `signoff sim signoff/larldo.toml latch --corner ss_m40C_1v20` |
+| dac | benches/dac.sp | benches/dac_measure.py | dac_range, dac_step | `signoff sim signoff/larldo.toml dac --corner ff_105C_1v32` |
+| sar_bench | tb/run_sar_tb.sh larldo_sar_tb failures | | sar_bench | `signoff sim signoff/larldo.toml sar_bench` |
+| sar_reset | tb/run_sar_tb.sh larldo_sar_reset_tb unknown_outputs | | sar_reset | `signoff sim signoff/larldo.toml sar_reset` |
+| sar_flow | flow/run_flow.sh | flow/flow_figures.py, called by the script | sar_route, sar_setup, sar_hold | `signoff sim signoff/larldo.toml sar_flow` |
+
 ## 4 Use
 
 A machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its
