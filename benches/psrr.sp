@@ -13,5 +13,8 @@ let rej = db(v(vin) / v(vout))
 meas ac psrr_db find rej at=1meg
 meas ac psrr_10k_db find rej at=10k
 meas ac psrr_min_db min rej from=10k to=100meg
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.dat rej
 .endc
 .end
