@@ -1,0 +1,7 @@
+* The cells of bench noise
+* ldo_ea, extracted by Magic
+.subckt ldo_ea VIN VSS
+.ends
+* ldo_latch, extracted by Magic
+* ldo_trim_dac, extracted by Magic
+* ldo_pass, schematic
