@@ -27,15 +27,14 @@ def plot(args):
 
     figure, (top, bottom) = new_figure(2, 1, height=4.6, sharex=True)
     for label, codes, offset, steps in curves:
-        top.plot(codes, offset, marker=".", label=label)
-        bottom.plot(codes[1:], steps, marker=".", label=f"{label}, largest {steps.max():.3f} mV")
+        top.plot(codes, offset, marker=".", label=f"{label}, largest step {steps.max():.3f} mV")
+        bottom.plot(codes[1:], steps, marker=".")
 
     top.set_ylabel("offset cancelled, at VOUT (mV)")
-    top.legend(fontsize=8)
+    top.legend(fontsize=8, loc="upper right")
     title(top, args.title)
     bottom.set_ylabel("step into code (mV)")
     bottom.set_xlabel("trim code")
-    bottom.legend(fontsize=8)
     for axes in (top, bottom):
         axes.grid(True, linewidth=0.3)
     save(figure, args.output)
