@@ -162,7 +162,7 @@ spacing measure runs on them:
 
 The curves of the datasheet, doc/datasheet.rst, are made one bench at one
 corner a run, each by its own target (curve-psrr, curve-loop, curve-step,
-curve-step-small, curve-noise, curve-dac), and all together in about six
+curve-step-small, curve-noise, curve-dac), and all together in about five
 minutes by:
 
     make curves
