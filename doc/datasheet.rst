@@ -1,0 +1,443 @@
+.. ==========================================================================
+.. datasheet.rst  -  larldo trimmed 1.000 V LDO datasheet
+.. ==========================================================================
+
+=================
+larldo datasheet
+=================
+
+1 Design
+========
+
+larldo is a 1.000 V low-dropout regulator on IHP SG13G2 for the LC VCO of
+a PLL. It runs from the 1.20 to 1.32 V core rail and delivers 0.1 to 5 mA
+into the VCO beside its own 20 pF of decoupling. At power-up it trims its
+own output with a 5-bit current DAC, a StrongARM latch and a SAR, while
+the pass device is held off and both amplifier inputs see the reference.
+The loop is then closed through a soft start with the code held.
+
+The error amplifier is a resistively loaded NMOS pair that sets its own
+common mode, followed by a mirrored common-source second stage. A Miller
+capacitor Cc with its nulling resistor Rc runs from VOUT to A, the
+first-stage output that feeds the mirrored side, so that the second stage
+and the pass device act as one inverting gain. CB loads B to VSS, RZ in
+series with CZ makes GATE resistive above about 15 MHz, and the series
+resistance of the decoupling makes VOUT resistive at the crossover of the
+Miller loop. The analog blocks are hand-written SPICE subcircuits on the
+PDK's sg13_lv MOS, rppd resistors and cap_cmim capacitors. ldo_ea,
+ldo_trim_dac and ldo_latch are drawn in Magic. The SAR is synthesisable
+SystemVerilog.
+
+1.1 Block diagram
+-----------------
+
+The block diagram below shows the blocks of larldo_analog and the SAR.
+
+::
+
+                  VIN (1.20 to 1.32 V)
+                   |
+    VREF --+--[ldo_ea]-- GATE --[ldo_pass]--+-- VOUT --+-- VCO load
+           |   |  A  B     ^       ^  ^      |          |
+    INN ---+   |  |  |     |       |  |   [ldo_decap] [ldo_divider]
+     ^         | [ldo_trim_dac]    HOLDB SOFTB            | TAP (0.9 VOUT)
+     |         |  |  |              |  |                  |
+     +--------[ldo_calsw]-----------+--+------------------+
+               |  |  |    CAL, SOFT
+    IBIAS -[ldo_bias]  [ldo_latch] -- CMP --> SAR (larldo_sar)
+                            ^                  | T4..T0, CAL, SOFT,
+                            +-- CLK, STROBE ---+ STROBE, READY
+
+The blocks are listed in the table below.
+
+.. list-table:: Blocks
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Block
+     - View
+     - Function
+   * - ldo_ea
+     - drawn
+     - error amplifier with Cc and Rc, CB on B, RZ and CZ on GATE
+   * - ldo_pass
+     - schematic
+     - PMOS pass device (200 um), hold pull-up on HOLDB, weak soft-start
+       pull-up on SOFTB
+   * - ldo_divider
+     - schematic
+     - 20 rppd units, TAP after 18 of them from VSS
+   * - ldo_decap
+     - schematic
+     - 20 pF of cap_cmim with about 50 Ohm of rppd in series
+   * - ldo_bias
+     - schematic
+     - diode for the 10 uA bench current, mirrored to the tail and the
+       DAC, held off while EN is low
+   * - ldo_trim_dac
+     - drawn
+     - binary sinks of 1 to 16 units steered between A and B, and a half
+       unit moved from A to B when CAL falls
+   * - ldo_latch
+     - drawn
+     - PMOS-input StrongARM with input filters and an SR latch
+   * - ldo_calsw
+     - schematic
+     - INN to VREF while CAL is high and to TAP otherwise, HOLDB and SOFTB
+   * - larldo_sar
+     - RTL
+     - enable synchroniser, settling, 5-bit search and soft start
+
+2 Pins
+======
+
+The pins of larldo_analog are given in the table below. The SAR is a
+separate module that drives CAL, SOFT, STROBE and T4 to T0, reads CMP and
+gives READY to the chip. Every logic pin swings between VSS and VIN.
+
+.. list-table:: Pins of larldo_analog
+   :header-rows: 1
+   :widths: 12 12 12 24 40
+
+   * - Pin
+     - Direction
+     - Domain
+     - Range
+     - Function
+   * - VIN
+     - supply
+     - VIN
+     - 1.20 to 1.32 V
+     - core rail, supply of every block and of the pass device
+   * - VSS
+     - supply
+     - VSS
+     - 0 V
+     - ground
+   * - VOUT
+     - output
+     - VOUT
+     - 1.000 V, 0.1 to 5 mA
+     - regulated output, drain of the pass device and top of the decoupling
+   * - SENSE
+     - input
+     - VOUT
+     - VOUT
+     - top of the divider, tied to VOUT at the load
+   * - VREF
+     - input
+     - analog
+     - 0.9 V
+     - reference, compared with 0.9 of SENSE
+   * - IBIAS
+     - input
+     - analog
+     - 10 uA into the pin
+     - bias current for the amplifier tail, the DAC and the bias mirror
+   * - EN
+     - input
+     - logic
+     - VSS or VIN
+     - enable, high to run, bias held off while low
+   * - CLK
+     - input
+     - logic
+     - 2 MHz
+     - latch clock, which evaluates while CLK is low and STROBE is high
+   * - CAL
+     - input from the SAR
+     - logic
+     - VSS or VIN
+     - high in calibration, which holds the pass device off, connects INN
+       to VREF and sinks the DAC's half unit from A
+   * - SOFT
+     - input from the SAR
+     - logic
+     - VSS or VIN
+     - high during the soft start, which turns on the weak GATE pull-up
+   * - STROBE
+     - input from the SAR
+     - logic
+     - VSS or VIN
+     - high while the latch may evaluate
+   * - T4 to T0
+     - input from the SAR
+     - logic
+     - VSS or VIN
+     - trim code, T4 the most significant bit. A set bit steers its
+       current from B, so V(A) - V(B) rises with the code.
+   * - CMP
+     - output to the SAR
+     - logic
+     - VSS or VIN
+     - latch decision, high when A is above B
+
+3 Operating conditions
+======================
+
+The regulator is specified and simulated over the conditions in the table
+below.
+
+.. list-table:: Operating conditions
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Parameter
+     - Range
+     - Note
+   * - VIN
+     - 1.20 to 1.32 V
+     - fed through 0.5 Ohm in the testbenches
+   * - Temperature
+     - -40 to 105 C
+     -
+   * - Load current
+     - 0.1 to 5 mA
+     - VCO model, a current sink with 0.5 pF beside it
+   * - Output capacitance
+     - 20 pF on chip
+     - ldo_decap, no external capacitor
+   * - VREF
+     - 0.9 V
+     - from a 1 kOhm source
+   * - IBIAS
+     - 10 uA
+     - sunk by the pin from a source at VIN
+   * - CLK
+     - 2 MHz
+     - 2 ns edges through 200 Ohm and a PDK buffer in the wake testbench
+
+The five corners that every run uses are given below. Each sets process,
+VIN and temperature, and takes the resistor and capacitor corners with the
+process.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - VIN
+     - Temperature
+     - rppd and cap_cmim
+   * - tt_27C_1v26
+     - tt
+     - 1.26 V
+     - 27 C
+     - PDK default
+   * - ss_m40C_1v20
+     - ss
+     - 1.20 V
+     - -40 C
+     - wcs
+   * - ss_105C_1v20
+     - ss
+     - 1.20 V
+     - 105 C
+     - wcs
+   * - ff_m40C_1v32
+     - ff
+     - 1.32 V
+     - -40 C
+     - bcs
+   * - ff_105C_1v32
+     - ff
+     - 1.32 V
+     - 105 C
+     - bcs
+
+4 Electrical characteristics
+============================
+
+The tables of this section are generated by doc/tables.py from the
+values that ``signoff run signoff/larldo.toml`` leaves in
+build/signoff/larldo (``make tables``). Each row gives the worst value
+over the runs that it counts and names the netlist of those runs: the
+schematic with ldo_ea, ldo_trim_dac and ldo_latch extracted from their
+layouts (capacitance), an extracted layout alone, the RTL, or the
+real-number model. The copy committed now was generated from a single
+loop run at tt_27C_1v26, so that every other row reads "not in this run".
+It will be generated again from the next full run.
+
+.. include:: results.rst.inc
+
+5 Calibration sequence
+======================
+
+The SAR counts rising edges of CLK once EN is high. The phases and the
+levels of its outputs are given in the table below, with edges numbered
+from the first rising edge after EN rises.
+
+.. list-table:: Calibration phases
+   :header-rows: 1
+   :widths: 22 14 10 8 8 10 10 18
+
+   * - Phase
+     - CLK edges
+     - Cycles
+     - CAL
+     - SOFT
+     - STROBE
+     - READY
+     - T4 to T0
+   * - Reset, EN low
+     -
+     -
+     - 1
+     - 0
+     - 0
+     - 0
+     - 10000
+   * - Synchronise
+     - 1 to 2
+     - 2
+     - 1
+     - 0
+     - 0
+     - 0
+     - 10000
+   * - Settle
+     - 3 to 6
+     - 4
+     - 1
+     - 0
+     - 1
+     - 0
+     - 10000
+   * - Search, bit 4 to bit 0
+     - 7 to 16
+     - 10
+     - 1
+     - 0
+     - 1
+     - 0
+     - trial
+   * - Soft start
+     - 17 to 24
+     - 8
+     - 0
+     - 1
+     - 0
+     - 0
+     - held
+   * - Run
+     - from 25
+     -
+     - 0
+     - 0
+     - 0
+     - 1
+     - held
+
+EN clears every flop of the SAR directly, and a two-flop synchroniser
+releases the sequence. STROBE rises on edge 3. Each bit takes two cycles.
+The SAR reads CMP on edges 9, 11, 13, 15 and 17, clears the trial bit
+when CMP is high and sets the next one on the same edge, so A and B
+settle for one and a half periods before the latch decides on the
+falling edge that precedes the read. The search therefore ends one step
+below the balance, and the half unit of the DAC adds half a step when CAL
+falls on edge 17. SOFT holds the weak GATE pull-up on for eight cycles,
+which limits the slope of VOUT while the loop closes, and READY rises on
+edge 25. At 2 MHz READY therefore follows EN by 12 to 12.5 us. A final
+code of 00000 or 11111 means that the offset was outside the DAC's range.
+
+6 Typical curves
+================
+
+Every curve below is made by its own make target from ``signoff sim
+signoff/larldo.toml BENCH --corner NAME``, one bench at one corner a run,
+with ldo_ea, ldo_trim_dac and ldo_latch extracted from their layouts and
+the other blocks from their schematics with estimated wire loads. The
+runs leave their data in build/curves, and ``make curves`` makes them
+all.
+
+6.1 Wake
+--------
+
+The whole regulator wakes at tt_27C_1v26 with a 5 mA load and the SAR in
+co-simulation (wake bench, ``make wake``). EN rises at 1 us, CAL falls at
+9.25 us and READY rises at 13.25 us, 12.25 us after EN.
+
+.. image:: wake_tt.png
+
+6.2 Supply rejection
+--------------------
+
+At 5 mA the rejection of VIN at 1 MHz is 40.7 dB at tt_27C_1v26 and
+31.5 dB at ss_105C_1v20, the worst corner (psrr bench, ``make
+curve-psrr``).
+
+.. image:: psrr.png
+
+6.3 Loop gain
+-------------
+
+The loop is broken by a Tian probe on the GATE wire between ldo_ea and
+ldo_pass, which every loop passes. At tt_27C_1v26 the phase margin is
+55.2 degrees at 0.1 mA and 63.0 degrees at 5 mA, and at ss_m40C_1v20 it
+is 46.6 and 68.6 degrees (loop bench, ``make curve-loop``).
+
+.. image:: loop.png
+
+6.4 Load steps
+--------------
+
+A step from 0.1 to 5 mA in 20 ns dips VOUT by 36.3 mV at tt_27C_1v26 and
+43.4 mV at ss_m40C_1v20, and the release raises it by 50.5 and 59.7 mV
+(step bench, ``make curve-step``). The second peak of the release is 0.37
+and 0.69 of the first at those corners, so the own row step_ring (at most
+0.25) is missed and stands on the pending list.
+
+.. image:: step.png
+
+Steps of 10% of the load in 2 ns at tt_27C_1v26 dip VOUT by 0.79 mV at
+0.1 mA and 8.6 mV at 5 mA, with a second peak of 0.10 and 0.008 of the
+first (step_small bench, ``make curve-step-small``).
+
+.. image:: step_small.png
+
+6.5 Output noise
+----------------
+
+The output noise density at 1 MHz is 14.1 nV/rtHz at tt_27C_1v26 and
+17.9 nV/rtHz at ss_105C_1v20, both at 0.1 mA, with the 1 kOhm source of
+the reference included (noise bench, ``make curve-noise``). The bench runs
+.noise with the logic held static in the run state. The 2 MHz clock that
+keeps running past calibration is not simulated, so these figures are an
+estimate from .noise.
+
+.. image:: noise.png
+
+6.6 Trim DAC
+------------
+
+The DAC is swept over its 32 codes with the pass device held off, and
+each code's balance at INN is referred to VOUT through the divider ratio
+of 0.9. The upper panel gives the offset that each code cancels and the
+lower one the step into each code (dac bench, ``make curve-dac``). The
+largest step at VOUT is 1.074 mV at tt_27C_1v26, 0.812 mV at
+ss_m40C_1v20 and 1.396 mV at ff_105C_1v32. The offset cancelled at the
+narrower end of the range is 15.94, 12.06 and 20.73 mV at those corners. At
+every corner the largest step is the one into code 31 and the smallest
+the one into code 16, where the four lower bits hand over to bit 4.
+
+.. image:: dac.png
+
+7 Layout
+========
+
+ldo_ea, ldo_trim_dac and ldo_latch are drawn by Magic scripts from the
+PDK's device generators. The views below are rendered from the GDS that
+``make layout`` builds (``make layout-png``).
+
+.. image:: ldo_ea_layout.png
+
+.. image:: ldo_trim_dac_layout.png
+
+.. image:: ldo_latch_layout.png
+
+8 Calibration sweeps of the model
+=================================
+
+The long calibration sweeps run on the real-number model, which is not
+written yet. This section holds no results until the model and its
+agreement with the transistors (row model_agreement) exist.
