@@ -133,13 +133,13 @@ clean:
 # Every signoff sim below runs one bench at one corner, one after the other.
 # signoff sim exits 1 on a missed row (step_ring), so its status is printed,
 # not stopped on; a run that wrote no data makes its plot fail.
-CURVES     := $(BUILD)/curves
-CURVE_JOBS ?= 2
-CURVE_SIM   = $(SIGNOFF) sim signoff/larldo.toml $(1) --corner $(2) $(3) -j $(CURVE_JOBS) \
-              --out $(CURVES)/$(1)_$(2) || echo "curves: signoff sim $(1) at $(2) ended with a missed row or an error"
-CURVE_RUN   = $(CURVES)/$(1)_$(2)/spec/$(1)/$(2)$(if $(3),_iload_$(3))/$(4)
-PLOT        := $(VENV)/bin/python benches
-EXTRACTED  := schematic with ldo_ea, ldo_trim_dac and ldo_latch extracted
+CURVES        := $(BUILD)/curves
+CURVE_JOBS    ?= 2
+CURVE_SIM      = $(SIGNOFF) sim signoff/larldo.toml $(1) --corner $(2) $(3) -j $(CURVE_JOBS) \
+                 --out $(CURVES)/$(1)_$(2) || echo "curves: signoff sim $(1) at $(2) ended with a missed row or an error"
+CURVE_RUN      = $(CURVES)/$(1)_$(2)/spec/$(1)/$(2)$(if $(3),_iload_$(3))/$(4)
+CURVE_PLOT    := $(VENV)/bin/python benches
+CURVE_NETLIST := schematic with ldo_ea, ldo_trim_dac and ldo_latch extracted
 
 .PHONY: curves curve-psrr curve-loop curve-step curve-step-small curve-noise curve-dac
 
@@ -148,55 +148,55 @@ curves: curve-psrr curve-loop curve-step curve-step-small curve-noise curve-dac
 curve-psrr: venv layout
 	$(call CURVE_SIM,psrr,tt_27C_1v26,--at iload=5m)
 	$(call CURVE_SIM,psrr,ss_105C_1v20,--at iload=5m)
-	$(PLOT)/psrr_plot.py doc/psrr.png \
+	$(CURVE_PLOT)/psrr_plot.py doc/psrr.png \
 	    --run $(call CURVE_RUN,psrr,tt_27C_1v26,5m,psrr.dat) "tt_27C_1v26, 5 mA" \
 	    --run $(call CURVE_RUN,psrr,ss_105C_1v20,5m,psrr.dat) "ss_105C_1v20, 5 mA" \
-	    --title "psrr bench, tt_27C_1v26 and ss_105C_1v20, 5 mA, $(EXTRACTED)"
+	    --title "psrr bench, tt_27C_1v26 and ss_105C_1v20, 5 mA, $(CURVE_NETLIST)"
 
 curve-loop: venv layout
 	$(call CURVE_SIM,loop,tt_27C_1v26)
 	$(call CURVE_SIM,loop,ss_m40C_1v20)
-	$(PLOT)/loop_plot.py doc/loop.png \
+	$(CURVE_PLOT)/loop_plot.py doc/loop.png \
 	    --run $(call CURVE_RUN,loop,tt_27C_1v26,100u,tian.dat) "tt_27C_1v26, 0.1 mA" \
 	    --run $(call CURVE_RUN,loop,tt_27C_1v26,5m,tian.dat) "tt_27C_1v26, 5 mA" \
 	    --run $(call CURVE_RUN,loop,ss_m40C_1v20,100u,tian.dat) "ss_m40C_1v20, 0.1 mA" \
 	    --run $(call CURVE_RUN,loop,ss_m40C_1v20,5m,tian.dat) "ss_m40C_1v20, 5 mA" \
-	    --title "loop bench, Tian probe on the GATE wire, tt_27C_1v26 and ss_m40C_1v20, 0.1 and 5 mA, $(EXTRACTED)"
+	    --title "loop bench, Tian probe on the GATE wire, tt_27C_1v26 and ss_m40C_1v20, 0.1 and 5 mA, $(CURVE_NETLIST)"
 
 curve-step: venv layout
 	$(call CURVE_SIM,step,tt_27C_1v26)
 	$(call CURVE_SIM,step,ss_m40C_1v20)
-	$(PLOT)/step_plot.py doc/step.png \
+	$(CURVE_PLOT)/step_plot.py doc/step.png \
 	    --run $(call CURVE_RUN,step,tt_27C_1v26,,step.dat) "tt_27C_1v26" \
 	    --run $(call CURVE_RUN,step,ss_m40C_1v20,,step.dat) "ss_m40C_1v20" \
-	    --title "step bench, 0.1 to 5 mA and back in 20 ns, tt_27C_1v26 and ss_m40C_1v20, $(EXTRACTED)"
+	    --title "step bench, 0.1 to 5 mA and back in 20 ns, tt_27C_1v26 and ss_m40C_1v20, $(CURVE_NETLIST)"
 
 curve-step-small: venv layout
 	$(call CURVE_SIM,step_small,tt_27C_1v26)
-	$(PLOT)/step_plot.py doc/step_small.png \
+	$(CURVE_PLOT)/step_plot.py doc/step_small.png \
 	    --run $(call CURVE_RUN,step_small,tt_27C_1v26,100u,step.dat) "0.1 to 0.11 mA" \
 	    --run $(call CURVE_RUN,step_small,tt_27C_1v26,5m,step.dat) "5 to 5.5 mA" \
-	    --title "step_small bench, 10% load steps in 2 ns at 0.1 and 5 mA, tt_27C_1v26, $(EXTRACTED)"
+	    --title "step_small bench, 10% load steps in 2 ns at 0.1 and 5 mA, tt_27C_1v26, $(CURVE_NETLIST)"
 
 curve-noise: venv layout
 	$(call CURVE_SIM,noise,tt_27C_1v26)
 	$(call CURVE_SIM,noise,ss_105C_1v20)
-	$(PLOT)/noise_plot.py doc/noise.png \
+	$(CURVE_PLOT)/noise_plot.py doc/noise.png \
 	    --run $(call CURVE_RUN,noise,tt_27C_1v26,100u,noise.dat) "tt_27C_1v26, 0.1 mA" \
 	    --run $(call CURVE_RUN,noise,tt_27C_1v26,5m,noise.dat) "tt_27C_1v26, 5 mA" \
 	    --run $(call CURVE_RUN,noise,ss_105C_1v20,100u,noise.dat) "ss_105C_1v20, 0.1 mA" \
 	    --run $(call CURVE_RUN,noise,ss_105C_1v20,5m,noise.dat) "ss_105C_1v20, 5 mA" \
-	    --title "noise bench, an estimate from .noise with the logic held static and the clock not running, tt_27C_1v26 and ss_105C_1v20, 0.1 and 5 mA, $(EXTRACTED)"
+	    --title "noise bench, an estimate from .noise with the logic held static and the clock not running, tt_27C_1v26 and ss_105C_1v20, 0.1 and 5 mA, $(CURVE_NETLIST)"
 
 curve-dac: venv layout
 	$(call CURVE_SIM,dac,tt_27C_1v26)
 	$(call CURVE_SIM,dac,ss_m40C_1v20)
 	$(call CURVE_SIM,dac,ff_105C_1v32)
-	$(PLOT)/dac_plot.py doc/dac.png \
+	$(CURVE_PLOT)/dac_plot.py doc/dac.png \
 	    --run $(call CURVE_RUN,dac,tt_27C_1v26,,dac.dat) "tt_27C_1v26" \
 	    --run $(call CURVE_RUN,dac,ss_m40C_1v20,,dac.dat) "ss_m40C_1v20" \
 	    --run $(call CURVE_RUN,dac,ff_105C_1v32,,dac.dat) "ff_105C_1v32" \
-	    --title "dac bench, search state with the pass device held off, tt_27C_1v26, ss_m40C_1v20 and ff_105C_1v32, $(EXTRACTED)"
+	    --title "dac bench, search state with the pass device held off, tt_27C_1v26, ss_m40C_1v20 and ff_105C_1v32, $(CURVE_NETLIST)"
 
 # ----------------------------------------------------------------------------
 # Results tables of the datasheet and the README, from the last full run
