@@ -1,0 +1,169 @@
+// ============================================================================
+// larldo_model.sv  -  real-number model of the larldo regulator
+// ============================================================================
+
+`timescale 1ns/1ps
+
+module larldo_model #(
+    parameter real STEP_NS = 0.1
+) (
+    input  logic       en,
+    input  logic       clk,
+    input  logic [4:0] trim,
+    input  logic       cal,
+    input  logic       soft_start,
+    input  logic       strobe,
+    input  real        vref,
+    input  real        iload,
+    input  real        offset,
+    output logic       cmp,
+    output real        vout,
+    output real        gate,
+    output real        split
+);
+
+    // VCO load model: the sink lets go below 0.2 V, as on the benches
+    localparam real LOAD_KNEE = 0.2;
+
+    // ------------------------------------------------------------------------
+    // Parameters, from the block runs at the corner
+    // ------------------------------------------------------------------------
+    real ratio, r_divider, c_out;
+    real pass_vout, gate_full, gate_light, pass_i_full, pass_i_light, pass_gout;
+    real vos, a1, gm1, vin_full, vin_light, i_max, tau1;
+    real i_bit [5];
+    real i_half;
+    real latch_offset, latch_delay;
+
+    task automatic parameter_value(input string name, output real value);
+        string format;
+        format = {name, "=%f"};
+        if (!$value$plusargs(format, value))
+            $fatal(1, "larldo_model: no +%s", name);
+    endtask
+
+    // derived
+    real r_load, split_full, split_light, a2, pass_gm, c_miller;
+
+    initial begin
+        parameter_value("ratio",          ratio);
+        parameter_value("r_divider",      r_divider);
+        parameter_value("c_out",          c_out);
+        parameter_value("pass_vout",      pass_vout);
+        parameter_value("gate_full",      gate_full);
+        parameter_value("gate_light",     gate_light);
+        parameter_value("pass_i_full",    pass_i_full);
+        parameter_value("pass_i_light",   pass_i_light);
+        parameter_value("pass_gout_full", pass_gout);
+        parameter_value("vos",            vos);
+        parameter_value("a1",             a1);
+        parameter_value("gm1",            gm1);
+        parameter_value("vin_full",       vin_full);
+        parameter_value("vin_light",      vin_light);
+        parameter_value("i_max",          i_max);
+        parameter_value("tau1",           tau1);
+        parameter_value("i_bit0",         i_bit[0]);
+        parameter_value("i_bit1",         i_bit[1]);
+        parameter_value("i_bit2",         i_bit[2]);
+        parameter_value("i_bit3",         i_bit[3]);
+        parameter_value("i_bit4",         i_bit[4]);
+        parameter_value("i_half",         i_half);
+        parameter_value("latch_offset",   latch_offset);
+        parameter_value("latch_delay",    latch_delay);
+
+        // first stage
+        r_load   = a1 / gm1;
+        c_miller = tau1 / r_load;
+
+        // second stage and pass device, one inverting gain through two points
+        split_full  = a1 * (vin_full - vos);
+        split_light = a1 * (vin_light - vos);
+        a2          = (gate_light - gate_full) / (split_light - split_full);
+        pass_gm     = (pass_i_full - pass_i_light) / (gate_light - gate_full);
+        if (!(r_load > 0.0 && tau1 > 0.0 && a2 > 0.0 && pass_gm > 0.0 && c_out > 0.0))
+            $fatal(1, "larldo_model: parameters give r_load %g, a2 %g, pass gm %g", r_load, a2, pass_gm);
+    end
+
+    // ------------------------------------------------------------------------
+    // Trim DAC, bit high sinks from B, the half unit from A while CAL is high
+    // ------------------------------------------------------------------------
+    real i_a, i_b;
+
+    always_comb begin
+        i_a = cal ? i_half : 0.0;
+        i_b = cal ? 0.0 : i_half;
+        for (int k = 0; k < 5; k++) begin
+            if (trim[k])
+                i_b += i_bit[k];
+            else
+                i_a += i_bit[k];
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Loop, advanced in fixed steps
+    // ------------------------------------------------------------------------
+    real dt, v_inn, split_target, split_needed, i_need, i_first, slope, floor_slope;
+
+    initial begin
+        vout  = 0.0;
+        split = 0.0;
+        gate  = 0.0;
+        dt    = STEP_NS * 1e-9;
+    end
+
+    always #(STEP_NS) begin
+        i_need = iload * ((vout < LOAD_KNEE) ? vout / LOAD_KNEE : 1.0) + vout / r_divider;
+
+        // first stage: INN on VREF during calibration, on the divider tap after
+        v_inn = cal ? vref : ratio * vout;
+        if (en)
+            split_target = a1 * (v_inn - vref - vos - offset) + r_load * (i_b - i_a);
+        else
+            split_target = 0.0;
+
+        if (cal || !en) begin
+            // pass gate held at VIN, A and B settle on the first-stage pole
+            split = split + (split_target - split) * dt / tau1;
+            gate  = gate_light + a2 * (split_target - split_light);
+            vout  = vout - i_need * dt / c_out;
+        end else begin
+            // Miller loop: A - B stays where the pass device carries the load,
+            // and the first stage's current into Cc moves VOUT
+            split_needed = split_full
+                         + (pass_i_full - i_need - pass_gout * (vout - pass_vout)) / (pass_gm * a2);
+            i_first = (split_target - split_needed) / r_load;
+            if (i_first > i_max)
+                i_first = i_max;
+            else if (i_first < -i_max)
+                i_first = -i_max;
+            slope = -i_first / c_miller;
+
+            // the pass device can only source current
+            floor_slope = -i_need / c_out;
+            if (slope < floor_slope)
+                slope = floor_slope;
+
+            split = split_needed;
+            gate  = gate_full + a2 * (split - split_full);
+            vout  = vout + slope * dt;
+        end
+        if (vout < 0.0)
+            vout = 0.0;
+    end
+
+    // ------------------------------------------------------------------------
+    // Latch, decides on a falling CLK edge while STROBE is high
+    // ------------------------------------------------------------------------
+    logic decision;
+
+    initial cmp = 1'b0;
+
+    always @(negedge clk) begin
+        if (strobe && en) begin
+            decision = split > latch_offset;
+            cmp <= #(latch_delay * 1e9) decision;
+        end
+    end
+
+endmodule

@@ -1,0 +1,230 @@
+# ============================================================================
+# test_model.py  -  tests of the model bench and the real-number model
+# ============================================================================
+
+import numpy as np
+import pytest
+
+import model
+from conftest import CASES, ROOT, run_script
+from wrdata import MeasureError
+
+VDD = 1.26
+VREF = 0.9
+
+
+# ----------------------------------------------------------------------------
+# Model against its own equations
+# ----------------------------------------------------------------------------
+
+def case_parameters():
+    values = {}
+    for line in (CASES / "model_params.args").read_text().split():
+        name, _, value = line.lstrip("+").partition("=")
+        values[name] = float(value)
+    return values
+
+
+def dac_split(values, code, cal):
+    """I(B) - I(A) of the DAC."""
+    from_b = sum(values[f"i_bit{bit}"] for bit in range(5) if code >> bit & 1)
+    from_a = sum(values[f"i_bit{bit}"] for bit in range(5) if not code >> bit & 1)
+    return from_b - from_a + (-values["i_half"] if cal else values["i_half"])
+
+
+def expected_search(values, offset):
+    """Code of the SAR on static A - B, and the smallest margin to the latch."""
+    r_load = values["a1"] / values["gm1"]
+    code = 0
+    margin = np.inf
+    for bit in (16, 8, 4, 2, 1):
+        split = -values["a1"] * (values["vos"] + offset) + r_load * dac_split(values, code | bit, cal=True)
+        margin = min(margin, abs(split - values["latch_offset"]))
+        if split <= values["latch_offset"]:
+            code |= bit
+    return code, margin
+
+
+def expected_vout(values, code, load, offset):
+    """Settled VOUT: the input level that holds GATE, interpolated in load."""
+    light = values["pass_i_light"]
+    full = values["pass_i_full"]
+    vout = 1.0
+    for _ in range(20):
+        need = load + vout / values["r_divider"] + values["pass_gout_full"] * (vout - values["pass_vout"])
+        level = values["vin_full"] + (full - need) / (full - light) * (values["vin_light"] - values["vin_full"])
+        vout = (VREF + level + offset - dac_split(values, code, cal=False) / values["gm1"]) / values["ratio"]
+    return vout
+
+
+def run_case(tmp_path, load=5e-3, offset=0.0, drop=None):
+    values = case_parameters()
+    arguments = [f"+{name}={value:.9e}" for name, value in values.items() if name != drop]
+    arguments += [f"+vref={VREF}", f"+iload={load}", f"+offset={offset}",
+                  "+en_time=1000", "+stop_time=16000", "+average_time=1000"]
+    return values, model.run_model(str(tmp_path), str(ROOT), arguments)
+
+
+@pytest.mark.parametrize("load, offset", [(5e-3, 0.0), (100e-6, 0.0), (5e-3, 3e-3), (5e-3, -3e-3)])
+def test_model_settles_on_its_equations(tmp_path, load, offset):
+    values, result = run_case(tmp_path, load, offset)
+    code, margin = expected_search(values, offset)
+    assert margin > 0.5e-3
+    assert result["model_code"] == code
+    assert result["model_vout"] == pytest.approx(expected_vout(values, code, load, offset), abs=10e-6)
+    assert result["model_ready_us"] == pytest.approx(12.25, abs=0.01)
+
+
+def test_offset_moves_the_code_not_vout(tmp_path):
+    (tmp_path / "plain").mkdir()
+    (tmp_path / "moved").mkdir()
+    values, plain = run_case(tmp_path / "plain", offset=0.0)
+    values, moved = run_case(tmp_path / "moved", offset=3e-3)
+    # a positive offset raises VOUT untrimmed, so the search lowers A - B with a higher code
+    assert moved["model_code"] > plain["model_code"]
+    assert abs(moved["model_vout"] - plain["model_vout"]) < 1.5e-3
+
+
+def test_model_missing_parameter(tmp_path):
+    with pytest.raises(model.ModelError, match="model run failed"):
+        run_case(tmp_path, drop="gm1")
+    assert "no +gm1" in (tmp_path / "model.log").read_text()
+
+
+# ----------------------------------------------------------------------------
+# Log and file readers
+# ----------------------------------------------------------------------------
+
+def test_echoed_lines():
+    text = "note\nmodel_levels 0.82 0.81 op1\n"
+    assert model.echoed(text, "model_levels", 2, plot="op") == [[0.82, 0.81]]
+    with pytest.raises(model.ModelError, match="garbled"):
+        model.echoed("model_levels 0.82 op1\n", "model_levels", 2, plot="op")
+    with pytest.raises(model.ModelError, match="failed"):
+        model.echoed("model_levels 0.82 0.81 tran1\n", "model_levels", 2, plot="op")
+    with pytest.raises(model.ModelError, match="not a number"):
+        model.echoed("model_levels 0.82 nan( op1\n", "model_levels", 2, plot="op")
+    with pytest.raises(model.ModelError, match="no model_levels"):
+        model.echoed("note\n", "model_levels", 2)
+
+
+def test_log_errors():
+    model.check_log("Note: fine\nmodel_done\n", "run")
+    with pytest.raises(model.ModelError, match="before its end"):
+        model.check_log("Note: fine\n", "run")
+    with pytest.raises(model.ModelError, match="timestep too small"):
+        model.check_log("Error: timestep too small\nmodel_done\n", "run")
+    with pytest.raises(model.ModelError, match="Unable to open"):
+        model.check_log("x.vvp: Unable to open input file.\nmodel_done\n", "run")
+
+
+def test_output_parameters():
+    text = "model_divider 0.99999 0.899991 -9.7656e-05 op1\nmodel_decap 1.2566e-05\n"
+    values = model.output_parameters(text)
+    assert values["ratio"] == pytest.approx(0.9)
+    assert values["r_divider"] == pytest.approx(0.99999 / 9.7656e-05)
+    assert values["c_out"] == pytest.approx(1.2566e-05 / (2 * np.pi * 100e3) + 0.5e-12)
+    with pytest.raises(MeasureError):
+        model.output_parameters("model_divider 0.99999 0.899991 9.7656e-05 op1\nmodel_decap 1.2566e-05\n")
+
+
+def write_columns(path, names, columns):
+    rows = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_ea_parameters(tmp_path):
+    vos, a1, gm1, vin_full, vin_light, tail = 0.2e-3, 11.0, 0.6e-3, -0.7e-3, 1.0e-3, 25e-6
+    r_load = a1 / gm1
+
+    def split(vin, moved=0.0):
+        return r_load * tail * np.tanh((gm1 * (vin - vos) + moved) / tail)
+
+    narrow = np.arange(-20e-3, 20e-3, 10e-6)
+    wide = np.arange(-0.25, 0.25, 1e-3)
+    names = ("v-sweep", "vin", "split", "gate_current")
+    for name, vin, level, moved in (("ea_full.dat", narrow, vin_full, 0.0), ("ea_light.dat", narrow, vin_light, 0.0),
+                                    ("ea_from_a.dat", narrow, vin_full, -model.SPLIT_CURRENT),
+                                    ("ea_from_b.dat", narrow, vin_full, model.SPLIT_CURRENT),
+                                    ("ea_wide.dat", wide, vin_full, 0.0)):
+        write_columns(tmp_path / name, names, (vin + VREF, vin, split(vin, moved), 0.3 * (vin - level)))
+    freq = np.logspace(3, 9, 121)
+    write_columns(tmp_path / "ea_ac.dat", ("frequency", "split_gain"), (freq, a1 / np.sqrt(1 + (freq / 2e6) ** 2)))
+
+    values = model.ea_parameters(str(tmp_path))
+    assert values["vos"] == pytest.approx(vos, abs=1e-7)
+    assert values["a1"] == pytest.approx(a1, rel=1e-3)
+    assert values["gm1"] == pytest.approx(gm1, rel=1e-3)
+    assert values["vin_full"] == pytest.approx(vin_full, abs=1e-7)
+    assert values["vin_light"] == pytest.approx(vin_light, abs=1e-7)
+    assert values["i_max"] == pytest.approx(tail, rel=1e-3)
+    assert values["tau1"] == pytest.approx(1 / (2 * np.pi * 2e6), rel=2e-3)
+
+    (tmp_path / "ea_light.dat").write_text("v-sweep vin split\n0 0 0\n")
+    with pytest.raises(MeasureError):
+        model.ea_parameters(str(tmp_path))
+
+
+def write_wake(path, vout_end=0.9994, code=0b01111, ready_at=13.25e-6, stop=16e-6, drift=0.0):
+    time = np.arange(0, stop + 1e-12, 2e-9)
+    vout = np.where(time > 10e-6, vout_end + drift * (time - stop) / 1e-6, 0.0)
+    ready = np.where(time > ready_at, VDD, 0.0)
+    cal = np.where(time > 11e-6, 0.0, VDD)
+    en = np.where(time > 1e-6, VDD, 0.0)
+    bits = [np.full_like(time, VDD if code >> bit & 1 else 0.0) for bit in (4, 3, 2, 1, 0)]
+    names = ("time", "v(vout)", "v(ready)", "v(cal)", "v(en)", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)")
+    write_columns(path / "wake.dat", names, (time, vout, ready, cal, en, *bits))
+
+
+def test_transistor_figures(tmp_path):
+    write_wake(tmp_path, vout_end=0.99945, code=0b01101, drift=0.05e-3)
+    found = model.transistor_figures(str(tmp_path), VDD)
+    assert found["vout"] == pytest.approx(0.99945 - 0.025e-3, abs=1e-7)
+    assert found["drift_mv"] == pytest.approx(0.05, abs=1e-3)
+    assert found["code"] == 0b01101
+    assert found["ready_us"] == pytest.approx(12.25, abs=0.003)
+
+
+def test_transistor_figures_without_ready(tmp_path):
+    write_wake(tmp_path, ready_at=20e-6)
+    with pytest.raises(model.ModelError, match="READY"):
+        model.transistor_figures(str(tmp_path), VDD)
+    (tmp_path / "wake.dat").unlink()
+    with pytest.raises(MeasureError, match="no wake file"):
+        model.transistor_figures(str(tmp_path), VDD)
+
+
+def test_report_prints_magnitude_and_sign():
+    values = {name: 1.0 for name in ("ratio", "r_divider", "c_out", "gate_full", "gate_light", "pass_gm_full",
+                                     "pass_gout_full", "vos", "a1", "gm1", "vin_full", "vin_light", "split_full",
+                                     "split_light", "i_max", "tau1", "i_half", "latch_offset",
+                                     "latch_hysteresis", "latch_delay")}
+    values.update({f"i_bit{bit}": 1.0 for bit in range(5)})
+    lines = model.report(values, {"model_vout": 0.9990, "model_code": 15, "model_ready_us": 12.25},
+                         {"vout": 1.0005, "code": 14, "ready_us": 12.3, "drift_mv": 0.0})
+    printed = dict(line.split(" = ") for line in lines)
+    assert float(printed["vout_diff_mv"]) == pytest.approx(1.5)
+    assert float(printed["vout_diff_signed_mv"]) == pytest.approx(-1.5)
+    assert float(printed["model_error_mv"]) == pytest.approx(-1.0)
+    assert float(printed["code_diff"]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def test_command_without_environment(tmp_path):
+    result = run_script("model.py", env={"SIGNOFF_HEADER": "", "SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode != 0
+    assert "SIGNOFF_HEADER is not set" in result.stderr
+    assert "vout_diff_mv" not in result.stdout
+
+
+def test_command_with_missing_netlist(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    env = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+           "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": str(VDD), "SIGNOFF_VREF": str(VREF)}
+    result = run_script("model.py", env=env)
+    assert result.returncode != 0
+    assert "no file at" in result.stderr

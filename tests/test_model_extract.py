@@ -1,0 +1,200 @@
+# ============================================================================
+# test_model_extract.py  -  tests of the model parameter extraction
+# ============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+import model_extract as extract
+from wrdata import MeasureError
+
+
+# ----------------------------------------------------------------------------
+# Curves
+# ----------------------------------------------------------------------------
+
+def test_crossing_between_points():
+    x = np.linspace(0, 1, 11)
+    assert extract.crossing(x, 2 * (x - 0.33), 0.0, "line") == pytest.approx(0.33)
+
+
+def test_crossing_missing_or_repeated():
+    x = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError, match="never reaches"):
+        extract.crossing(x, x + 1, 0.0, "line")
+    with pytest.raises(MeasureError, match="2 times"):
+        extract.crossing(x, (x - 0.25) * (x - 0.75), 0.0, "parabola")
+
+
+def test_garbled_sweep():
+    x = np.linspace(0, 1, 11)
+    y = x.copy()
+    y[4] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        extract.crossing(x, y, 0.5, "line")
+    with pytest.raises(MeasureError, match="does not rise"):
+        extract.crossing(x[::-1], x, 0.5, "line")
+    with pytest.raises(MeasureError, match="too few"):
+        extract.crossing(x[:2], x[:2], 0.5, "line")
+
+
+# ----------------------------------------------------------------------------
+# Divider and pass device
+# ----------------------------------------------------------------------------
+
+def test_divider():
+    values = extract.divider(1.0, 0.9, 1e-4)
+    assert values["ratio"] == pytest.approx(0.9)
+    assert values["r_divider"] == pytest.approx(10e3)
+    with pytest.raises(MeasureError):
+        extract.divider(1.0, 0.9, -1e-4)
+
+
+def test_pass_point():
+    # square law below a 1.2 V source, 0.3 V threshold, output conductance 5 mS
+    gate = np.arange(0, 1.2, 0.5e-3)
+    nominal = 0.05 * np.clip(0.9 - gate, 0, None) ** 2
+    high = nominal - 5e-3 * 2e-3
+    level, gm, g_out = extract.pass_point(gate, nominal, high, 2e-3, 5e-3, "pass")
+    assert level == pytest.approx(0.9 - math.sqrt(0.1), abs=1e-5)
+    assert gm == pytest.approx(2 * 0.05 * math.sqrt(0.1), rel=1e-3)
+    assert g_out == pytest.approx(5e-3, rel=1e-3)
+
+
+def test_pass_point_wrong_direction():
+    gate = np.arange(0, 1.2, 0.5e-3)
+    rising = 0.05 * gate ** 2
+    with pytest.raises(MeasureError, match="rises with GATE"):
+        extract.pass_point(gate, rising, rising, 2e-3, 5e-3, "pass")
+    nominal = 0.05 * np.clip(0.9 - gate, 0, None) ** 2
+    # VOUT raised must lower the current, not raise it
+    with pytest.raises(MeasureError, match="output conductance"):
+        extract.pass_point(gate, nominal, nominal + 1e-5, 2e-3, 5e-3, "pass")
+
+
+# ----------------------------------------------------------------------------
+# Error amplifier
+# ----------------------------------------------------------------------------
+
+def test_input_offset_and_gain():
+    vin = np.arange(-20e-3, 20e-3, 10e-6)
+    split = 11.0 * (vin - 0.4e-3)
+    offset, gain = extract.input_offset(vin, split, "A - B")
+    assert offset == pytest.approx(0.4e-3, abs=1e-8)
+    assert gain == pytest.approx(11.0, rel=1e-6)
+    with pytest.raises(MeasureError, match="falls"):
+        extract.input_offset(vin, -split, "A - B")
+
+
+def test_gate_level():
+    vin = np.arange(-20e-3, 20e-3, 10e-6)
+    assert extract.gate_level(vin, 0.3 * (vin + 0.69e-3), "GATE") == pytest.approx(-0.69e-3, abs=1e-8)
+
+
+def test_transconductance_and_order():
+    # 0.5 uA each way moves the balance by 1.5 mV: 0.667 mS
+    assert extract.transconductance(0.75e-3, -0.75e-3, 0.5e-6) == pytest.approx(0.5e-6 / 0.75e-3)
+    with pytest.raises(MeasureError):
+        extract.transconductance(-0.75e-3, 0.75e-3, 0.5e-6)
+
+
+def test_first_stage_limit():
+    vin = np.arange(-0.25, 0.25, 1e-3)
+    gm1, gain, current = 0.6e-3, 11.0, 25e-6
+    r_load = gain / gm1
+    split = r_load * current * np.tanh(gm1 * vin / current)
+    assert extract.first_stage_limit(vin, split, gm1, gain) == pytest.approx(current, rel=1e-3)
+    # a sweep too narrow to clip is refused
+    with pytest.raises(MeasureError, match="linear"):
+        narrow = vin / 100
+        extract.first_stage_limit(narrow, r_load * current * np.tanh(gm1 * narrow / current), gm1, gain)
+
+
+def test_pole_time():
+    freq = np.logspace(3, 9, 121)
+    pole = 2.3e6
+    magnitude = 11.0 / np.sqrt(1 + (freq / pole) ** 2)
+    assert extract.pole_time(freq, magnitude, "pole") == pytest.approx(1 / (2 * math.pi * pole), rel=2e-3)
+    with pytest.raises(MeasureError, match="already falls"):
+        extract.pole_time(freq[60:], magnitude[60:], "pole")
+
+
+# ----------------------------------------------------------------------------
+# Trim DAC
+# ----------------------------------------------------------------------------
+
+def dac_states(unit=0.3e-6, half=0.15e-6, leak=1e-12):
+    total = 31 * unit + half
+    states = {(0, 1): (total - leak, leak), (0, 0): (total - half - leak, half + leak)}
+    for bit in range(5):
+        states[(1 << bit, 1)] = (total - (1 << bit) * unit - leak, (1 << bit) * unit + leak)
+    return states
+
+
+def test_dac_currents():
+    values = extract.dac_currents(dac_states())
+    assert values["i_bits"] == pytest.approx([0.3e-6 * (1 << bit) for bit in range(5)], rel=1e-6)
+    assert values["i_half"] == pytest.approx(0.15e-6, rel=1e-6)
+    assert values["i_total"] == pytest.approx(31.5 * 0.3e-6 - 0.15e-6 + 0.15e-6, rel=1e-2)
+
+
+def test_dac_missing_or_reversed():
+    states = dac_states()
+    del states[(4, 1)]
+    with pytest.raises(MeasureError, match="no currents"):
+        extract.dac_currents(states)
+    # half unit steered the wrong way
+    states = dac_states()
+    states[(0, 0)] = (states[(0, 1)][0] + 0.15e-6, 0.0)
+    with pytest.raises(MeasureError, match="not all sinks"):
+        extract.dac_currents(states)
+
+
+# ----------------------------------------------------------------------------
+# Latch
+# ----------------------------------------------------------------------------
+
+def latch_waves(threshold, delay, vdd=1.26, span=4e-3, steps=16):
+    """Clock, ramp through the threshold and back, and an ideal latch output."""
+    period = 500e-9
+    start = 0.75e-6
+    stop = start + 2 * steps * period + period
+    time = np.arange(0, stop, 1e-9)
+    phase = (time - 250e-9) % period
+    clk = np.where((time >= 250e-9) & (phase < 250e-9), vdd, 0.0)
+    rise_end = start + steps * period
+    split = np.interp(time, [0, start, rise_end, rise_end + steps * period],
+                      [-span / 2, -span / 2, span / 2, -span / 2])
+    out = np.zeros_like(time)
+    level = 0.0
+    falls = np.flatnonzero((clk[:-1] > vdd / 2) & (clk[1:] <= vdd / 2)) + 1
+    for index in falls:
+        level = vdd if split[index] > threshold else 0.0
+        out[np.searchsorted(time, time[index] + delay):] = level
+    return time, clk, split, out
+
+
+def test_latch_threshold_and_delay():
+    time, clk, split, out = latch_waves(0.3e-3, 5e-9)
+    decisions = extract.latch_decisions(time, clk, split, out, 1.26, 200e-9)
+    offset, hysteresis, turns = extract.latch_threshold(decisions)
+    # one decision every 0.5 mV, so the threshold is found to 0.25 mV
+    assert offset == pytest.approx(0.3e-3, abs=0.25e-3)
+    assert abs(hysteresis) < 0.6e-3
+    assert extract.latch_delay(time, out, 1.26, turns) == pytest.approx(5e-9, abs=1.5e-9)
+
+
+def test_latch_negative_threshold():
+    time, clk, split, out = latch_waves(-1.1e-3, 5e-9)
+    offset, _, _ = extract.latch_threshold(extract.latch_decisions(time, clk, split, out, 1.26, 200e-9))
+    assert offset == pytest.approx(-1.1e-3, abs=0.25e-3)
+
+
+def test_latch_inverted_or_stuck():
+    time, clk, split, out = latch_waves(0.3e-3, 5e-9)
+    with pytest.raises(MeasureError):
+        extract.latch_threshold(extract.latch_decisions(time, clk, split, 1.26 - out, 1.26, 200e-9))
+    with pytest.raises(MeasureError):
+        extract.latch_threshold(extract.latch_decisions(time, clk, split, np.zeros_like(out), 1.26, 200e-9))
