@@ -116,6 +116,16 @@ crossings: venv rtl layout
 	    grep -v '^Not a sign-off' $$log; done | tee $(BUILD)/crossings.txt
 
 # ----------------------------------------------------------------------------
+# Real-number model against the transistors at one corner
+# ----------------------------------------------------------------------------
+MODEL_CORNER ?= tt_27C_1v26
+
+.PHONY: model
+
+model: venv rtl layout
+	$(SIGNOFF) sim signoff/larldo.toml model --corner $(MODEL_CORNER)
+
+# ----------------------------------------------------------------------------
 # Sign-off of every configuration
 # ----------------------------------------------------------------------------
 signoff: venv rtl

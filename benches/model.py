@@ -377,7 +377,7 @@ def pass_parameters(run_dir, vdd, load, r_divider):
     gate_high, high = columns(os.path.join(run_dir, "pass_high.dat"), ("v-sweep", "pass_current"), "pass sweep")
     if gate.shape != gate_high.shape or np.any(gate != gate_high):
         raise ModelError("the two pass sweeps are not on one GATE grid")
-    values = {"pass_vout": TARGET_V}
+    values = {"pass_vout": TARGET_V, "vin": vdd}
     for label, current in (("full", load), ("light", LIGHT_LOAD)):
         target = current + TARGET_V / r_divider
         level, gm, g_out = extract.pass_point(gate, nominal, high, VOUT_STEP, target, f"pass at {label} load")
@@ -441,7 +441,7 @@ def latch_parameters(run_dir, vdd):
 # ----------------------------------------------------------------------------
 
 # plusarg of the model for each parameter
-MODEL_ARGS = ("ratio", "r_divider", "c_out", "pass_vout", "gate_full", "gate_light", "pass_i_full", "pass_i_light",
+MODEL_ARGS = ("vin", "ratio", "r_divider", "c_out", "pass_vout", "gate_full", "gate_light", "pass_i_full", "pass_i_light",
               "pass_gout_full", "vos", "a1", "gm1", "vin_full", "vin_light", "i_max", "tau1",
               "i_bit0", "i_bit1", "i_bit2", "i_bit3", "i_bit4", "i_half", "latch_offset", "latch_delay")
 

@@ -28,7 +28,7 @@ module larldo_model #(
     // ------------------------------------------------------------------------
     // Parameters, from the block runs at the corner
     // ------------------------------------------------------------------------
-    real ratio, r_divider, c_out;
+    real vin, ratio, r_divider, c_out;
     real pass_vout, gate_full, gate_light, pass_i_full, pass_i_light, pass_gout;
     real vos, a1, gm1, vin_full, vin_light, i_max, tau1;
     real i_bit [5];
@@ -46,6 +46,7 @@ module larldo_model #(
     real r_load, split_full, split_light, a2, pass_gm, c_miller;
 
     initial begin
+        parameter_value("vin",            vin);
         parameter_value("ratio",          ratio);
         parameter_value("r_divider",      r_divider);
         parameter_value("c_out",          c_out);
@@ -87,18 +88,18 @@ module larldo_model #(
     // ------------------------------------------------------------------------
     // Trim DAC, bit high sinks from B, the half unit from A while CAL is high
     // ------------------------------------------------------------------------
-    real i_a, i_b;
+    function automatic real dac_from_b(input logic [4:0] code, input logic cal_high);
+        real total;
+        total = cal_high ? 0.0 : i_half;
+        for (int k = 0; k < 5; k++)
+            if (code[k])
+                total += i_bit[k];
+        return total;
+    endfunction
 
-    always_comb begin
-        i_a = cal ? i_half : 0.0;
-        i_b = cal ? 0.0 : i_half;
-        for (int k = 0; k < 5; k++) begin
-            if (trim[k])
-                i_b += i_bit[k];
-            else
-                i_a += i_bit[k];
-        end
-    end
+    function automatic real dac_from_a(input logic [4:0] code, input logic cal_high);
+        return dac_from_b(~code, !cal_high);
+    endfunction
 
     // ------------------------------------------------------------------------
     // Loop, advanced in fixed steps
@@ -118,14 +119,15 @@ module larldo_model #(
         // first stage: INN on VREF during calibration, on the divider tap after
         v_inn = cal ? vref : ratio * vout;
         if (en)
-            split_target = a1 * (v_inn - vref - vos - offset) + r_load * (i_b - i_a);
+            split_target = a1 * (v_inn - vref - vos - offset)
+                         + r_load * (dac_from_b(trim, cal) - dac_from_a(trim, cal));
         else
             split_target = 0.0;
 
         if (cal || !en) begin
             // pass gate held at VIN, A and B settle on the first-stage pole
             split = split + (split_target - split) * dt / tau1;
-            gate  = gate_light + a2 * (split_target - split_light);
+            gate  = vin;
             vout  = vout - i_need * dt / c_out;
         end else begin
             // Miller loop: A - B stays where the pass device carries the load,

@@ -137,7 +137,7 @@ def test_dac_currents():
     values = extract.dac_currents(dac_states())
     assert values["i_bits"] == pytest.approx([0.3e-6 * (1 << bit) for bit in range(5)], rel=1e-6)
     assert values["i_half"] == pytest.approx(0.15e-6, rel=1e-6)
-    assert values["i_total"] == pytest.approx(31.5 * 0.3e-6 - 0.15e-6 + 0.15e-6, rel=1e-2)
+    assert values["i_total"] == pytest.approx(31 * 0.3e-6 + 0.15e-6, rel=1e-6)
 
 
 def test_dac_missing_or_reversed():
