@@ -429,11 +429,11 @@ def latch_parameters(run_dir, vdd):
     time, waves = read_transient(os.path.join(run_dir, "latch.dat"), ("clk", "out", "split"), "latch ramp")
     clk, out, split = waves["clk"], waves["out"], waves["split"]
     decisions = extract.latch_decisions(time, clk, split, out, vdd, LATCH_HOLD)
-    offset, hysteresis, turns = extract.latch_threshold(decisions)
+    offset, up_down, turns = extract.latch_threshold(decisions)
     delay = extract.latch_delay(time, out, vdd, turns)
     if delay >= CLOCK_PERIOD / 2:
         raise ModelError(f"latch delay of {delay:g} s, longer than half a clock period")
-    return {"latch_offset": offset, "latch_hysteresis": hysteresis, "latch_delay": delay}
+    return {"latch_offset": offset, "latch_up_down": up_down, "latch_delay": delay}
 
 
 # ----------------------------------------------------------------------------
@@ -589,7 +589,7 @@ def report(values, model, transistor):
     lines += [(f"i_bit{bit}_na", values[f"i_bit{bit}"] * 1e9) for bit in range(extract.BITS)]
     lines += [("i_half_na", values["i_half"] * 1e9),
               ("latch_offset_mv", values["latch_offset"] * 1e3),
-              ("latch_hysteresis_mv", values["latch_hysteresis"] * 1e3),
+              ("latch_up_down_mv", values["latch_up_down"] * 1e3),
               ("latch_delay_ns", values["latch_delay"] * 1e9)]
     return [f"{name} = {value:.6g}" for name, value in lines]
 
@@ -597,7 +597,6 @@ def report(values, model, transistor):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Real-number model against the transistors")
     parser.add_argument("--load", type=float, default=5e-3, help="load current in A")
-    parser.add_argument("--offset", type=float, default=0.0, help="input offset added to the model, in V")
     parser.add_argument("--ngspice", default="ngspice")
     args = parser.parse_args(argv)
 
@@ -618,7 +617,7 @@ def main(argv=None):
             raise ModelError(f"no folder at {setup['run_dir']}")
 
         values = extract_blocks(setup, vdd, vref, args.load, stdcell, args.ngspice)
-        model = run_model(setup["run_dir"], root, model_arguments(values, vref, args.load, args.offset))
+        model = run_model(setup["run_dir"], root, model_arguments(values, vref, args.load))
 
         # ngspice lowers the case of the deck, paths included, so the SAR is
         # copied into the run folder and named from there
@@ -632,8 +631,7 @@ def main(argv=None):
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    print(f"model against transistors at VIN {vdd:g} V, {args.load * 1e3:g} mA, "
-          f"added offset {args.offset * 1e3:g} mV")
+    print(f"model against transistors at VIN {vdd:g} V and {args.load * 1e3:g} mA")
     for line in report(values, model, transistor):
         print(line)
     return 0

@@ -191,10 +191,11 @@ def latch_decisions(time, clk, split, out, vdd, hold):
 
 
 def latch_threshold(decisions):
-    """Offset of the latch (A - B where it turns) and its hysteresis.
+    """Offset of the latch (A - B where it turns), and the up less the down threshold.
 
     The input rises through the threshold and falls back, so exactly one
-    low-to-high and one high-to-low change must be seen.
+    low-to-high and one high-to-low change must be seen. The mean of the two
+    thresholds cancels the lag of the input filter.
     """
     if len(decisions) < 4:
         raise MeasureError(f"latch: {len(decisions)} decisions, too few")

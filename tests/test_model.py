@@ -198,7 +198,7 @@ def test_report_prints_magnitude_and_sign():
     values = {name: 1.0 for name in ("ratio", "r_divider", "c_out", "gate_full", "gate_light", "pass_gm_full",
                                      "pass_gout_full", "vos", "a1", "gm1", "vin_full", "vin_light", "split_full",
                                      "split_light", "i_max", "tau1", "i_half", "latch_offset",
-                                     "latch_hysteresis", "latch_delay")}
+                                     "latch_up_down", "latch_delay")}
     values.update({f"i_bit{bit}": 1.0 for bit in range(5)})
     lines = model.report(values, {"model_vout": 0.9990, "model_code": 15, "model_ready_us": 12.25},
                          {"vout": 1.0005, "code": 14, "ready_us": 12.3, "drift_mv": 0.0})

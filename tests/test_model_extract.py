@@ -112,6 +112,16 @@ def test_first_stage_limit():
         extract.first_stage_limit(narrow, r_load * current * np.tanh(gm1 * narrow / current), gm1, gain)
 
 
+@pytest.mark.parametrize("positive, negative", [(25e-6, 20e-6), (20e-6, 25e-6)])
+def test_first_stage_limit_takes_the_smaller_end(positive, negative):
+    vin = np.arange(-0.25, 0.25, 1e-3)
+    gm1, gain = 0.6e-3, 11.0
+    r_load = gain / gm1
+    limit = np.where(vin > 0, positive, negative)
+    split = r_load * limit * np.tanh(gm1 * vin / limit)
+    assert extract.first_stage_limit(vin, split, gm1, gain) == pytest.approx(20e-6, rel=1e-3)
+
+
 def test_pole_time():
     freq = np.logspace(3, 9, 121)
     pole = 2.3e6
@@ -156,7 +166,7 @@ def test_dac_missing_or_reversed():
 # Latch
 # ----------------------------------------------------------------------------
 
-def latch_waves(threshold, delay, vdd=1.26, span=4e-3, steps=16):
+def latch_waves(threshold, delay, vdd=1.26, span=4e-3, steps=16, fall_delay=None):
     """Clock, ramp through the threshold and back, and an ideal latch output."""
     period = 500e-9
     start = 0.75e-6
@@ -171,19 +181,29 @@ def latch_waves(threshold, delay, vdd=1.26, span=4e-3, steps=16):
     level = 0.0
     falls = np.flatnonzero((clk[:-1] > vdd / 2) & (clk[1:] <= vdd / 2)) + 1
     for index in falls:
-        level = vdd if split[index] > threshold else 0.0
-        out[np.searchsorted(time, time[index] + delay):] = level
+        new_level = vdd if split[index] > threshold else 0.0
+        late = delay if new_level or fall_delay is None else fall_delay
+        if new_level != level:
+            out[np.searchsorted(time, time[index] + late):] = new_level
+        level = new_level
     return time, clk, split, out
 
 
 def test_latch_threshold_and_delay():
     time, clk, split, out = latch_waves(0.3e-3, 5e-9)
     decisions = extract.latch_decisions(time, clk, split, out, 1.26, 200e-9)
-    offset, hysteresis, turns = extract.latch_threshold(decisions)
+    offset, up_down, turns = extract.latch_threshold(decisions)
     # one decision every 0.5 mV, so the threshold is found to 0.25 mV
     assert offset == pytest.approx(0.3e-3, abs=0.25e-3)
-    assert abs(hysteresis) < 0.6e-3
+    assert abs(up_down) < 0.6e-3
     assert extract.latch_delay(time, out, 1.26, turns) == pytest.approx(5e-9, abs=1.5e-9)
+
+
+@pytest.mark.parametrize("rise, fall", [(5e-9, 12e-9), (12e-9, 5e-9)])
+def test_latch_delay_takes_the_longer(rise, fall):
+    time, clk, split, out = latch_waves(0.3e-3, rise, fall_delay=fall)
+    _, _, turns = extract.latch_threshold(extract.latch_decisions(time, clk, split, out, 1.26, 200e-9))
+    assert extract.latch_delay(time, out, 1.26, turns) == pytest.approx(12e-9, abs=1.5e-9)
 
 
 def test_latch_negative_threshold():
