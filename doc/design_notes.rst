@@ -928,3 +928,118 @@ below, and their accuracy rows miss as they must.
 
 Every bit of each search went the same way, the static search on .op
 agreed (code_slip 0), and cal.py printed the error that is left.
+
+8 Model
+=======
+
+8.1 Agreement with the transistors
+----------------------------------
+
+model/larldo_model.sv is the real-number model of the regulator, and
+benches/model.py (bench model of signoff/larldo.toml) compares it with
+the transistors at one corner. The bench simulates ldo_divider,
+ldo_decap, ldo_pass, ldo_ea (fed by ldo_bias), ldo_trim_dac and
+ldo_latch each alone, writes the parameters as plusargs into model.args
+in its run folder, and runs the model with rtl/larldo_sar.sv in Icarus
+from EN to 16 us at 5 mA. It then runs the whole circuit with the SAR in
+d_cosim over the same time, as the wake bench does. VOUT is averaged
+over the last microsecond of both runs, and the transistor run must not
+move by more than 0.1 mV from the microsecond before.
+
+The settled VOUT is set by the input level at which the amplifier holds
+GATE where the pass device carries the load. The bench finds the GATE
+level for 5 mA and for 0.1 mA from a sweep of ldo_pass with VOUT held at
+1.000 V, holds GATE at each level with a source while INN is swept, with
+the DAC's common-mode current sunk from A and B, and reads the input at
+which the source carries no current. The model settles where its first
+stage meets that level, less the DAC's differential current over gm1,
+so its DC point is the one of the transistors and no closed-loop offset
+has to be estimated. The model's parameters and the runs they come from
+are listed below.
+
+.. table:: Model parameters and their block runs
+
+   ==============================  ====================================================
+   Parameter                       Block run
+   ==============================  ====================================================
+   ratio, r_divider                ldo_divider, .op at 1.000 V through the SENSE wire
+   c_out                           ldo_decap, .ac at 100 kHz, plus the 0.5 pF VCO load
+   gate_full, gate_light, gout     ldo_pass, GATE swept at VOUT 1.000 and 1.002 V
+   i_bit0 to i_bit4, i_half        ldo_trim_dac, .op with A and B held at their levels
+   vos, a1                         ldo_ea, A - B against INN with GATE held
+   vin_full, vin_light             ldo_ea, INN where the held GATE source carries no current
+   gm1                             ldo_ea, balance moved by 0.5 uA between A and B
+   i_max                           ldo_ea, A - B at +-250 mV on INN
+   tau1                            ldo_ea, .ac of A - B from INN
+   latch_offset, latch_delay       ldo_latch, A - B ramped by 0.5 mV a decision, up and down
+   ==============================  ====================================================
+
+The table below gives the runs of ``signoff sim signoff/larldo.toml
+model --corner NAME`` with ldo_ea, ldo_trim_dac and ldo_latch extracted
+and the other blocks as schematics, no mismatch. The error is settled
+VOUT less 1.000 V, from the model and from the transistors.
+
+.. table:: Model against transistors at 5 mA, extracted core
+
+   ==============  ===========  ===========  ===========  ============  ========
+   Corner          Codes        Model error  Transistors  vout_diff_mv  Bench
+   ==============  ===========  ===========  ===========  ============  ========
+   tt_27C_1v26     15 and 15    -0.559 mV    -0.551 mV    0.008         126 s
+   ss_m40C_1v20    15 and 15    -0.802 mV    -0.795 mV    0.006         99 s
+   ss_105C_1v20    15 and 15    -2.078 mV    -2.097 mV    0.019         117 s
+   ff_m40C_1v32    15 and 15    +0.406 mV    +0.420 mV    0.013         123 s
+   ff_105C_1v32    15 and 15    -0.119 mV    -0.109 mV    0.009         104 s
+   ==============  ===========  ===========  ===========  ============  ========
+
+The agreement row (2 mV) holds with a margin of a hundred times at every
+corner. The own row model_error holds the model's error to 6 mV. The
+block runs and the model take about 33 s of each bench, and the
+transistor run the rest.
+
+8.2 SAR not loaded in the transistor run
+----------------------------------------
+
+The first transistor run of the bench ended with READY low. ngspice lowers
+the case of a deck, paths included, and the run folder of
+tt_27C_1v26 has capitals, so d_cosim could not open the SAR it was
+given by its full path. ngspice printed "Unable to open input file" and
+a warning of mismatched input counts (3/0), and ran on with a SAR of no
+ports. The bench now copies the compiled SAR into its run folder and
+names it there, and fails a run on either message.
+
+8.3 A warning taken for a failure
+---------------------------------
+
+The first cut of the bench failed every corner on the .op of ldo_ea
+alone, because its log showed "singular matrix" at the node between Cc
+and Rc. That is a warning of the first iteration, and the operating point
+converged. The bench now checks that each echoed result comes from an
+op plot (a failed .op falls back to another analysis) and leaves the
+warning alone.
+
+8.4 Agreement read as a missing unit prefix
+-------------------------------------------
+
+signoff reported the first agreement at tt_27C_1v26, 0.008 mV, as not
+measured, because a value 250 times under the limit looks like a figure
+printed in volts. The figure is in millivolts as printed, so the bench
+lists it under as_printed.
+
+8.5 Planted fault of the model bench
+------------------------------------
+
+A slip that moves a block moves the model and the transistors alike, so
+model_agreement cannot catch it. tests/faults/divider_tap_high.patch
+takes TAP one unit high in ldo_divider (after 19 of 20 units), and is
+aimed at the own row model_error. On a patched copy, ``signoff sim
+signoff/larldo.toml model`` gave the figures below. Both runs read the
+ratio as 0.95 and miss the row, while the agreement still holds.
+
+.. table:: Divider tap one unit high, extracted core
+
+   ==============  ============  ===========  ============
+   Corner          Model error   Transistors  vout_diff_mv
+   ==============  ============  ===========  ============
+   tt_27C_1v26     -53.03 mV     -53.09 mV    0.064
+   ss_105C_1v20    -54.19 mV     -54.41 mV    0.215
+   ==============  ============  ===========  ============

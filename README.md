@@ -81,7 +81,7 @@ signoff/ldo_latch.toml` and `signoff run signoff/ldo_trim_dac.toml`
 | quiescent, no load | at most 600 uA | 256.9 uA | tt_27C_1v26 |
 | sar_bench failures | 0 | 0 | Icarus, no corner |
 | sar_reset unknown outputs | 0 | 0 | Icarus, no corner |
-| model_agreement | at most 2 mV | not run, no model yet | |
+| model_agreement, model against transistors, 5 mA | at most 2 mV | 0.019 mV | ss_105C_1v20 |
 | sar_route, sar_setup, sar_hold | 0 | not run, no flow script yet | |
 
 The project's own rows, which the specification does not lock, are
@@ -102,6 +102,7 @@ listed below from the same runs.
 | latch_delay | at most 50 ns | 29.2 ns | ss_m40C_1v20 |
 | dac_range, trim range at VOUT | at least 11.11 mV | 12.06 mV | ss_m40C_1v20 |
 | dac_step, largest trim step at VOUT | at most 1.5 mV | 1.396 mV | ff_105C_1v32 |
+| model_error, settled VOUT error of the model, 5 mA | +-6 mV | -2.08 mV | ss_105C_1v20 |
 
 The plot shows the whole regulator waking at tt_27C_1v26 with a 5 mA load,
 with the three drawn blocks extracted (`make wake`). EN rises at 1 us and the search decides
@@ -110,7 +111,7 @@ the soft start, and READY rises at 13.25 us, 12.25 us after EN.
 
 ![wake at tt_27C_1v26](doc/wake_tt.png)
 
-Four faults are planted in copies of the project by `signoff run`, each
+Five faults are planted in copies of the project by `signoff run`, each
 a patch under tests/faults/ that must turn the check named beside it in
 the table below from pass to fail. One of them is not caught that way
 and is listed as a miss in signoff/pending.
@@ -121,6 +122,7 @@ and is listed as a miss in signoff/pending.
 | ea_load_tenth.patch | ldo_ea load resistors a tenth of their length, schematic and layout | ea_gain, signoff/ldo_ea.toml | caught, 28.4 to 35.9 dB at every corner and load |
 | ea_pair_gate_open.patch | one gate of the drawn input pair left open | LVS, signoff/ldo_ea.toml | caught |
 | ea_inputs_swapped.patch | ldo_ea input pair swapped in schematic and layout | phase_margin, signoff/larldo.toml | missed: the loop bench stops with a loop gain of the wrong sign, which is an error, not a failed value |
+| divider_tap_high.patch | divider TAP one unit high, ratio 0.95 | model_error, signoff/larldo.toml | caught by `signoff sim` on a patched copy at tt_27C_1v26 and ss_105C_1v20 (-53.0 and -54.2 mV); `signoff run` not yet run with it |
 
 The open items, each with its reason, are in signoff/pending. The design
 failures met so far are in doc/design_notes.rst, and the review findings
@@ -158,6 +160,11 @@ The tests of the measurement scripts and the SAR testbenches run with:
 
     make test
 
+The real-number model is compared with the transistors at one corner
+(MODEL_CORNER, tt_27C_1v26 unless given) by:
+
+    make model
+
 Two records run outside CI. `make held-trim` runs cal with 30 mismatch
 samples at ss_m40C_1v20 and ff_105C_1v32, holding each code found to the
 far temperature. `make crossings` runs the shortest bench of each block at
@@ -179,6 +186,7 @@ The folders of the project are listed below.
 | spice/ | one subcircuit a file, and the top-level wiring |
 | rtl/ | the SAR and its d_cosim wrapper |
 | tb/ | SAR testbenches in Icarus |
+| model/ | real-number model of the regulator and its testbench with the SAR |
 | benches/ | ngspice decks and the scripts that measure their output |
 | tests/ | tests of the scripts, with their inputs in tests/cases/ |
 | layout/ | Magic scripts of the drawn blocks, their build and plot scripts |
