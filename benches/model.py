@@ -46,7 +46,7 @@ WIDE_STEP = 1e-3
 SPLIT_CURRENT = 0.5e-6
 
 # latch ramp: A - B from -LATCH_SPAN up to +LATCH_SPAN and back, one
-# decision a clock period, read half a period after the CLK edge
+# decision a clock period, read LATCH_HOLD after the CLK edge
 CLOCK_PERIOD = 500e-9
 LATCH_SPAN = 4e-3
 LATCH_STEPS = 16
@@ -72,9 +72,15 @@ class ModelError(Exception):
 # Decks
 # ----------------------------------------------------------------------------
 
+def _defines_subckt(path, name):
+    pattern = re.compile(r"^\s*\.subckt\s+" + re.escape(name) + r"\s", re.IGNORECASE | re.MULTILINE)
+    with open(path) as handle:
+        return bool(pattern.search(handle.read()))
+
+
 def _head(title, setup, stdcell=None):
     lines = [f"* {title}", f".include {setup['header']}", f".include {setup['netlist']}"]
-    if stdcell:
+    if stdcell and not _defines_subckt(setup["netlist"], "sg13g2_buf_1"):
         lines.append(f".include {stdcell}")
     return "\n".join(lines) + "\n"
 
@@ -372,7 +378,8 @@ def output_parameters(text):
     return values
 
 
-def pass_parameters(run_dir, vdd, load, r_divider):
+def pass_parameters(run_dir, load, r_divider):
+    """GATE levels for the full and the light load at the corner's VIN."""
     gate, nominal = columns(os.path.join(run_dir, "pass_nominal.dat"), ("v-sweep", "pass_current"), "pass sweep")
     gate_high, high = columns(os.path.join(run_dir, "pass_high.dat"), ("v-sweep", "pass_current"), "pass sweep")
     if gate.shape != gate_high.shape or np.any(gate != gate_high):
@@ -531,7 +538,7 @@ def extract_blocks(setup, vdd, vref, load, stdcell, ngspice):
     values.update(output_parameters(run_ngspice(run_dir, "output", output_deck(setup), ngspice)))
 
     run_ngspice(run_dir, "pass", pass_deck(setup, vdd), ngspice)
-    values.update(pass_parameters(run_dir, vdd, load, values["r_divider"]))
+    values.update(pass_parameters(run_dir, load, values["r_divider"]))
 
     text = run_ngspice(run_dir, "levels", levels_deck(setup, vdd, vref, values["gate_full"]), ngspice)
     (level_a, level_b), = echoed(text, "model_levels", 2, plot="op")

@@ -135,6 +135,10 @@ module larldo_model #(
             split_needed = split_full
                          + (pass_i_full - i_need - pass_gout * (vout - pass_vout)) / (pass_gm * a2);
             i_first = (split_target - split_needed) / r_load;
+
+            // The clamp also stands for the soft start, whose weak GATE
+            // pull-up only lets Cc limit the slope in both directions, so
+            // soft_start needs no term of its own.
             if (i_first > i_max)
                 i_first = i_max;
             else if (i_first < -i_max)

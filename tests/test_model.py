@@ -209,6 +209,23 @@ def test_report_prints_magnitude_and_sign():
     assert float(printed["code_diff"]) == 1
 
 
+def test_wake_deck_names_the_copied_sar(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    setup = {"root": str(ROOT), "header": str(tmp_path / "header.spice"), "netlist": str(netlist)}
+    deck = model.wake_deck(setup, 5e-3, "stdcell.spice", "./sar_cosim.vvp")
+    assert 'sim_args=["./sar_cosim.vvp"]' in deck
+    assert "$ROOT" not in deck
+    assert ".param iload=0.005" in deck
+    assert "tran 2n 1.6e-05" in deck
+
+    # a wrapper that no longer names the compiled SAR is refused
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "larldo_sar_cosim.inc").write_text("* no SAR here\n")
+    with pytest.raises(model.ModelError, match="no longer names"):
+        model.wake_deck(dict(setup, root=str(tmp_path)), 5e-3, "stdcell.spice", "./sar_cosim.vvp")
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
