@@ -384,7 +384,7 @@ def pass_parameters(run_dir, load, r_divider):
     gate_high, high = columns(os.path.join(run_dir, "pass_high.dat"), ("v-sweep", "pass_current"), "pass sweep")
     if gate.shape != gate_high.shape or np.any(gate != gate_high):
         raise ModelError("the two pass sweeps are not on one GATE grid")
-    values = {"pass_vout": TARGET_V, "vin": vdd}
+    values = {"pass_vout": TARGET_V}
     for label, current in (("full", load), ("light", LIGHT_LOAD)):
         target = current + TARGET_V / r_divider
         level, gm, g_out = extract.pass_point(gate, nominal, high, VOUT_STEP, target, f"pass at {label} load")
@@ -534,7 +534,7 @@ def _environment(name):
 
 def extract_blocks(setup, vdd, vref, load, stdcell, ngspice):
     run_dir = setup["run_dir"]
-    values = {}
+    values = {"vin": vdd}
     values.update(output_parameters(run_ngspice(run_dir, "output", output_deck(setup), ngspice)))
 
     run_ngspice(run_dir, "pass", pass_deck(setup, vdd), ngspice)

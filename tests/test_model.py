@@ -165,6 +165,43 @@ def test_ea_parameters(tmp_path):
         model.ea_parameters(str(tmp_path))
 
 
+def test_pass_parameters(tmp_path):
+    gate = np.arange(0, VDD, 0.5e-3)
+    nominal = 0.05 * np.clip(0.9 - gate, 0, None) ** 2
+    write_columns(tmp_path / "pass_nominal.dat", ("v-sweep", "pass_current"), (gate, nominal))
+    write_columns(tmp_path / "pass_high.dat", ("v-sweep", "pass_current"), (gate, nominal - 6e-3 * model.VOUT_STEP))
+    values = model.pass_parameters(str(tmp_path), 5e-3, 10e3)
+    # 5 mA and the divider's 0.1 mA
+    assert values["gate_full"] == pytest.approx(0.9 - np.sqrt(5.1e-3 / 0.05), abs=1e-5)
+    assert values["gate_light"] == pytest.approx(0.9 - np.sqrt(0.2e-3 / 0.05), abs=1e-4)
+    assert values["pass_i_full"] == pytest.approx(5.1e-3)
+    assert values["pass_gout_full"] == pytest.approx(6e-3, rel=1e-3)
+
+    write_columns(tmp_path / "pass_high.dat", ("v-sweep", "pass_current"), (gate + 1e-3, nominal))
+    with pytest.raises(model.ModelError, match="one GATE grid"):
+        model.pass_parameters(str(tmp_path), 5e-3, 10e3)
+
+
+def dac_log(skip=None, plot="op"):
+    lines = []
+    for code, cal in model.dac_states():
+        if (code, cal) == skip:
+            continue
+        from_b = sum(0.3e-6 * (1 << bit) for bit in range(5) if code >> bit & 1) + (0.0 if cal else 0.15e-6)
+        lines.append(f"model_dac {code} {cal} {9.45e-6 - from_b:.6e} {from_b:.6e} {plot}1")
+    return "\n".join(lines) + "\n"
+
+
+def test_dac_parameters():
+    values = model.dac_parameters(dac_log())
+    assert values["i_bits"] == pytest.approx([0.3e-6 * (1 << bit) for bit in range(5)], rel=1e-5)
+    assert values["i_half"] == pytest.approx(0.15e-6, rel=1e-5)
+    with pytest.raises(model.ModelError, match="gave 6 states"):
+        model.dac_parameters(dac_log(skip=(8, 1)))
+    with pytest.raises(model.ModelError, match="failed"):
+        model.dac_parameters(dac_log(plot="tran"))
+
+
 def write_wake(path, vout_end=0.9994, code=0b01111, ready_at=13.25e-6, stop=16e-6, drift=0.0):
     time = np.arange(0, stop + 1e-12, 2e-9)
     vout = np.where(time > 10e-6, vout_end + drift * (time - stop) / 1e-6, 0.0)
