@@ -946,6 +946,28 @@ d_cosim over the same time, as the wake bench does. VOUT is averaged
 over the last microsecond of both runs, and the transistor run must not
 move by more than 0.1 mV from the microsecond before.
 
+The model has the SAR's pins of the analog block, and takes the bench
+reference, the load current and an added input offset as real inputs,
+so that a long calibration sweep can set an offset at each run. Its
+ports are listed below.
+
+.. table:: Ports of larldo_model
+
+   ==============  =========  ==============================================
+   Port            Direction  Function
+   ==============  =========  ==============================================
+   en              in         enable, bias and DAC off while low
+   clk, strobe     in         latch decides on a falling clk while strobe is high
+   trim[4:0], cal  in         DAC code and the side of its half unit
+   soft_start      in         soft start, covered by the Miller clamp
+   vref            in, real   bench reference in V
+   iload           in, real   load current in A
+   offset          in, real   input offset added to the amplifier's in V
+   cmp             out        latch decision, 1 when A is above B
+   vout            out, real  VOUT in V
+   gate, split     out, real  pass gate and A - B in V, for inspection
+   ==============  =========  ==============================================
+
 The settled VOUT is set by the input level at which the amplifier holds
 GATE where the pass device carries the load. The bench finds the GATE
 level for 5 mA and for 0.1 mA from a sweep of ldo_pass with VOUT held at

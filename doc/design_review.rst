@@ -57,8 +57,8 @@ all five corners, unless a row says otherwise.
      - Margin
      - Half unit moves from A to B when CAL falls
      - cal, 30 mismatch samples at tt_27C_1v26: error -1.14 to +3.22 mV,
-       both signs. The long sweep of the model is not run yet, because
-       there is no model.
+       both signs. The model (doc/design_notes.rst, 8.1) takes an added
+       input offset for that sweep, which is not run yet.
    * - R5
      - Overshoot when CAL falls and GATE loses its pull-up
      - Blocks
