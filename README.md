@@ -116,7 +116,7 @@ the soft start, and READY rises at 13.25 us, 12.25 us after EN.
 
 ![wake at tt_27C_1v26](doc/wake_tt.png)
 
-Five faults are planted in copies of the project by `signoff run`, each
+Six faults are planted in copies of the project by `signoff run`, each
 a patch under tests/faults/ that must turn the check named beside it in
 the table below from pass to fail. One of them is not caught that way
 and is listed as a miss in signoff/pending.
@@ -128,6 +128,7 @@ and is listed as a miss in signoff/pending.
 | ea_pair_gate_open.patch | one gate of the drawn input pair left open | LVS, signoff/ldo_ea.toml | caught |
 | ea_inputs_swapped.patch | ldo_ea input pair swapped in schematic and layout | phase_margin, signoff/larldo.toml | missed: the loop bench stops with a loop gain of the wrong sign, which is an error, not a failed value |
 | divider_tap_high.patch | divider TAP one unit high, ratio 0.95 | model_error, signoff/larldo.toml | caught by `signoff sim` on a patched copy at tt_27C_1v26 and ss_105C_1v20 (-53.0 and -54.2 mV); `signoff run` not yet run with it |
+| sar_ready_early.patch | SAR's run phase one count early, READY on edge 24 | sar_bench, signoff/larldo.toml | caught by `signoff run --only faults` on a copy holding only this fault (28 failures); reworked testbench around the model gives 170 failures on a patched copy |
 
 The open items, each with its reason, are in signoff/pending. The design
 failures met so far are in doc/design_notes.rst, and the review findings
@@ -182,13 +183,15 @@ flow take no corner, so their command has none.
 | dac | benches/dac.sp | benches/dac_measure.py | dac_range, dac_step | `signoff sim signoff/larldo.toml dac --corner ff_105C_1v32` |
 | sar_bench | tb/run_sar_tb.sh larldo_sar_tb failures | | sar_bench | `signoff sim signoff/larldo.toml sar_bench` |
 | sar_reset | tb/run_sar_tb.sh larldo_sar_reset_tb unknown_outputs | | sar_reset | `signoff sim signoff/larldo.toml sar_reset` |
+| model | benches/model.py | | model_agreement, model_error | `signoff sim signoff/larldo.toml model --corner ss_105C_1v20` |
 | sar_flow | flow/run_flow.sh | flow/flow_figures.py, called by the script | sar_route, sar_setup, sar_hold | `signoff sim signoff/larldo.toml sar_flow` |
 
 ## 4 Use
 
 A machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its
-OSDI models, Icarus Verilog, Magic, GNU make, Python 3 with venv, and
-`signoff`. The commands below make the Python environment in build/venv
+OSDI models, Icarus Verilog, Magic, KLayout, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make, Python 3 with venv,
+and `signoff`. The commands below make the Python environment in build/venv
 first, and the first two build the SAR from source.
 
 The main job wakes the whole regulator at typical and writes
@@ -225,6 +228,18 @@ The real-number model is compared with the transistors at one corner
 (MODEL_CORNER, tt_27C_1v26 unless given) by:
 
     make model
+
+The SAR testbench runs the SAR around the model with the parameters of
+tb/model_tt.args, which the model bench took at tt_27C_1v26 with the core
+extracted. That file is generated, and made again by:
+
+    make tb-params
+
+The SAR alone goes through the stock OpenROAD flow on sg13g2_stdcell with
+`flow/run_flow.sh` (build/sar_flow), which prints its violations and its
+worst setup and hold slack over the slow and fast libraries. The stock
+`make lvs` of the flow fails as installed, so the routed SAR has no LVS
+run.
 
 Two records run outside CI. `make held-trim` runs cal with 30 mismatch
 samples at ss_m40C_1v20 and ff_105C_1v32, holding each code found to the
