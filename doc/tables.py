@@ -179,6 +179,14 @@ def spoken_list(names):
     return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
 
 
+# benches with no process corner, and what each of them runs
+UNCORNERED = {
+    "sar_bench": "RTL around the model in Icarus",
+    "sar_reset": "RTL in Icarus",
+    "sar_flow":  "SAR routed by the OpenROAD flow, slow and fast Liberty",
+}
+
+
 def source_text(bench, netlists, cells):
     if bench == "model":
         return "model"
@@ -187,7 +195,7 @@ def source_text(bench, netlists, cells):
         if netlist == "layout":
             names.append("extracted layout")
         elif netlist == "configured":
-            names.append("RTL in Icarus")
+            names.append(UNCORNERED.get(bench, "RTL in Icarus"))
         elif netlist == "schematic" and cells:
             names.append(f"schematic, {spoken_list(cells)} extracted")
         elif netlist == "schematic":
@@ -229,6 +237,8 @@ def table_rows(rows, values, status, pending, run):
             where = least["where"] if least is most else f"{least['where']}, {most['where']}"
         else:
             figure, where = value_text(picked, signed), picked["where"]
+        if bench in UNCORNERED:
+            where = "no corner"
 
         netlists = {entry["netlist"] for entry in found}
         cells = extracted_cells(run, bench) if "schematic" in netlists and bench != "model" else []

@@ -153,3 +153,9 @@ def test_row_missing_from_table_fails(tmp_path, capsys):
     status, _ = generate(tmp_path, run)
     assert status == 1
     assert "psrr" in capsys.readouterr().err
+
+
+def test_flow_row_named_by_its_run():
+    row = lines_by_row(RUN)["sar_setup"]
+
+    assert row[3:7] == ["-0.42 ns", "no corner", "1", "SAR routed by the OpenROAD flow, slow and fast Liberty"]

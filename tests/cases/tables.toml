@@ -16,3 +16,11 @@ figure = "latch.t_decide_ns"
 max    = 50
 unit   = "ns"
 about  = "STROBE edge to latched output"
+
+[[spec]]
+name    = "sar_setup"
+figure  = "sar_flow.setup_slack_ns"
+min     = 0
+unit    = "ns"
+corners = ["tt_27C_1v26"]
+about   = "worst setup slack of the SAR"

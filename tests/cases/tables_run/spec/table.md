@@ -8,3 +8,4 @@
 | routing and antenna violations of the SAR | at most 0 |  |  |  |  |  | not measured |
 | gain margin of the regulation loop | at least 10 |  | dB |  |  |  | not measured |
 | STROBE edge to latched output | at most 50 | 29.17 | ns | ss_m40C_1v20 | 17.65 | 29.17 | met on the layout |
+| worst setup slack of the SAR | at least 0 | -0.42 | ns | tt_27C_1v26 | -0.42 | -0.42 | failed |
