@@ -72,8 +72,9 @@ all five corners, unless a row says otherwise.
      - Latch strobed in reset and left undecided
      - Minor
      - STROBE only in settle and search
-     - sar_bench checks STROBE in reset and in every cycle of the
-       sequence: 0 failures. iq at tt_27C_1v26: 298.3 uA. Met.
+     - sar_bench, with the SAR around the real-number model, checks
+       STROBE in reset and in every cycle of the sequence: 0 failures.
+       STROBE left high in reset, on a patched copy, gave 84 failures. iq at tt_27C_1v26: 298.3 uA. Met.
    * - R7
      - READY says nothing of VOUT
      - Minor
