@@ -74,7 +74,8 @@ all five corners, unless a row says otherwise.
      - STROBE only in settle and search
      - sar_bench, with the SAR around the real-number model, checks
        STROBE in reset and in every cycle of the sequence: 0 failures.
-       STROBE left out of the reset, on a patched copy, gave 84 failures. iq at tt_27C_1v26: 298.3 uA. Met.
+       STROBE left out of the reset, on a patched copy, gave 84
+       failures. iq at tt_27C_1v26: 298.3 uA. Met.
    * - R7
      - READY says nothing of VOUT
      - Minor
