@@ -239,3 +239,67 @@ TABLES_RUN ?= $(BUILD)/signoff/larldo
 
 tables: venv
 	$(VENV)/bin/python doc/tables.py --run $(TABLES_RUN) --rst doc/results.rst.inc --readme README.md
+
+# ----------------------------------------------------------------------------
+# Records, calibration sweeps of the real-number model
+# ----------------------------------------------------------------------------
+# The model bench runs at each corner first, one signoff sim at a time, and
+# its parameters and header are reused by every sweep. A sweep stops with an
+# error when a model run is missing its point lines or did not settle.
+SWEEP_CORNERS  := tt_27C_1v26 ss_m40C_1v20 ss_105C_1v20 ff_m40C_1v32 ff_105C_1v32
+SWEEP_CELLS    := ldo_ea ldo_trim_dac ldo_latch
+SWEEP_BUILD    := $(BUILD)/sweeps
+SWEEP_RUNS     := $(SWEEP_BUILD)/corners
+SWEEP_JOBS     ?= 2
+SWEEP          := $(VENV)/bin/python sweeps/sweep.py --corners-dir $(SWEEP_RUNS) --jobs $(SWEEP_JOBS)
+SWEEP_MODEL    := $(SAR_RTL) model/larldo_model.sv sweeps/larldo_sweep_tb.sv sweeps/sweep.py
+SWEEP_BLOCKS   := benches/model.py benches/model_extract.py benches/model_at.py
+
+SWEEP_POINTS   := 1200
+SWEEP_TEMPS    := -40 27 105
+SWEEP_VINS     := 1.20 1.23 1.26 1.29 1.32
+SWEEP_OFFSETS  := -8 -4 0 4 8
+SWEEP_VIN_AT   := tt_27C_1v26 ss_105C_1v20 ff_m40C_1v32
+SWEEP_TITLE    := make sweep-cal, real-number model with parameters from block runs of the model bench \
+                  at each corner (ldo_ea, ldo_trim_dac and ldo_latch extracted), $(SWEEP_POINTS) offsets a corner
+
+.PHONY: sweep-cal sweep-held sweep-vin sweep-plot sweep-clean
+
+$(SWEEP_RUNS)/.done: $(SWEEP_BLOCKS) $(SAR_RTL) model/larldo_model.sv $(COSIM) \
+                     $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds) | venv
+	@for corner in $(SWEEP_CORNERS); do \
+	    rm -rf $(SWEEP_RUNS)/$$corner; \
+	    $(SIGNOFF) sim signoff/larldo.toml model --corner $$corner --out $(SWEEP_RUNS)/$$corner \
+	        || { echo "sweeps: model bench at $$corner failed"; exit 1; }; \
+	    for cell in $(SWEEP_CELLS); do \
+	        test -s $(SWEEP_RUNS)/$$corner/cells/$$cell/flat.spice \
+	            || { echo "sweeps: $$cell was not extracted at $$corner"; exit 1; }; \
+	    done; \
+	done
+	touch $@
+
+$(SWEEP_BUILD)/cal/cal.csv: $(SWEEP_RUNS)/.done $(SWEEP_MODEL)
+	$(SWEEP) --corners $(SWEEP_CORNERS) --out $(@D) cal --points $(SWEEP_POINTS)
+
+$(SWEEP_BUILD)/held/held.csv: $(SWEEP_BUILD)/cal/cal.csv $(SWEEP_MODEL) $(SWEEP_BLOCKS)
+	$(SWEEP) --corners $(SWEEP_CORNERS) --out $(@D) held --cal $< --temps $(SWEEP_TEMPS)
+
+$(SWEEP_BUILD)/vin/vin.csv: $(SWEEP_RUNS)/.done $(SWEEP_MODEL) $(SWEEP_BLOCKS)
+	$(SWEEP) --corners $(SWEEP_VIN_AT) --out $(@D) vin --vins $(SWEEP_VINS) --offsets-mv $(SWEEP_OFFSETS)
+
+doc/cal_sweep.png: $(SWEEP_BUILD)/cal/cal.csv sweeps/sweep_plot.py
+	$(VENV)/bin/python sweeps/sweep_plot.py $< $@ --title "$(SWEEP_TITLE)"
+
+sweep-cal: $(SWEEP_BUILD)/cal/cal.csv doc/cal_sweep.png
+	@cat $(SWEEP_BUILD)/cal/cal.txt
+
+sweep-held: $(SWEEP_BUILD)/held/held.csv
+	@cat $(SWEEP_BUILD)/held/held.txt
+
+sweep-vin: $(SWEEP_BUILD)/vin/vin.csv
+	@cat $(SWEEP_BUILD)/vin/vin.txt
+
+sweep-plot: doc/cal_sweep.png
+
+sweep-clean:
+	rm -rf $(SWEEP_BUILD)
