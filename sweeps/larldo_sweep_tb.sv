@@ -107,14 +107,12 @@ module larldo_sweep_tb #(
         int  count;
         sum   = 0.0;
         count = 0;
-        #1;
+        #(MODEL_STEP_NS / 2.0);
         repeat (int'(WINDOW_NS / MODEL_STEP_NS)) begin
             sum += vout;
             count++;
-            if (count < int'(WINDOW_NS / MODEL_STEP_NS))
-                #(MODEL_STEP_NS);
+            #(MODEL_STEP_NS);
         end
-        #(MODEL_STEP_NS - 1.0);
         average = sum / count;
     endtask
 
