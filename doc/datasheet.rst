@@ -438,6 +438,41 @@ PDK's device generators. The views below are rendered from the GDS that
 8 Calibration sweeps of the model
 =================================
 
-The long calibration sweeps run on the real-number model, which is not
-written yet. This section holds no results until the model and its
-agreement with the transistors (row model_agreement) exist.
+The calibration is swept over the input offset on the real-number model
+of the regulator, with the parameters of each corner taken from block
+runs of the model bench with ldo_ea, ldo_trim_dac and ldo_latch extracted.
+The model agrees with the transistors to within 0.02 mV at every corner
+(row model_agreement). The sweeps and their runs are described in the
+design notes, section 9.
+
+8.1 Error after calibration
+---------------------------
+
+``make sweep-cal`` calibrates the model at 1200 input offsets a corner,
+from two DAC steps below the range to two steps above it. The table
+below gives the DAC range at the amplifier input and the error of settled
+VOUT over the 1062 offsets inside it.
+
+.. table:: Error after calibration, model
+
+   ============  ===================  =================  =================  ===========
+   Corner        DAC range (input)    Error at 5 mA      Error at 0.1 mA    Within 6 mV
+   ============  ===================  =================  =================  ===========
+   tt_27C_1v26   -14.67 to +14.22 mV  -1.28 to -0.25 mV  +0.60 to +1.63 mV  100%
+   ss_m40C_1v20  -11.11 to +10.78 mV  -1.34 to -0.56 mV  +0.03 to +0.82 mV  100%
+   ss_105C_1v20  -17.35 to +16.82 mV  -2.94 to -1.72 mV  +0.08 to +1.30 mV  100%
+   ff_m40C_1v32  -12.57 to +12.20 mV  -0.21 to +0.68 mV  +1.09 to +1.98 mV  100%
+   ff_105C_1v32  -19.06 to +18.48 mV  -1.07 to +0.28 mV  +1.60 to +2.95 mV  100%
+   ============  ===================  =================  =================  ===========
+
+Every code found equals the code of a static search on the settled
+model, and the residual of the search lies within half a step of the
+offset that the code cancels in run. The error at VOUT carries the
+systematic error of the closed loop as well, -0.77 mV at 5 mA and
++1.12 mV at 0.1 mA at tt_27C_1v26, so it is mostly of one sign at each
+load. Offsets past the range give code 00000 or 11111 and an error that
+grows with the offset. The figure below comes from the run of ``make
+sweep-cal`` on the model, with parameters from the block runs with
+ldo_ea, ldo_trim_dac and ldo_latch extracted.
+
+.. image:: cal_sweep.png

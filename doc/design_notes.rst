@@ -1065,3 +1065,124 @@ ratio as 0.95 and miss the row, while the agreement still holds.
    tt_27C_1v26     -53.03 mV     -53.09 mV    0.064
    ss_105C_1v20    -54.19 mV     -54.41 mV    0.215
    ==============  ============  ===========  ============
+
+9 Model sweeps
+==============
+
+9.1 Sweep bench
+---------------
+
+The calibration is swept over many input offsets on the real-number model,
+which is far too slow on transistors. sweeps/larldo_sweep_tb.sv holds the
+model and rtl/larldo_sar.sv, and reads a list of offsets (and codes) from
+a file, so that one Icarus run covers a whole corner. Each point takes EN
+low for at least 1.25 us, which brings VOUT and A - B back to zero, sets
+the offset on the model's offset input and raises EN half a clock period
+after a rising edge, as the model bench does. VOUT is averaged over the
+microsecond before 15 us after EN at 5 mA, as in the model bench, and
+then over the third microsecond after the load falls to 0.1 mA. Each
+average is compared with the microsecond before it, and sweeps/sweep.py
+stops with an error when VOUT still moves by more than 0.01 mV, when a
+point line or the closing count is missing, or when a line is garbled.
+
+In a held run the SAR is kept in reset and the bench drives the model's
+trim input with a given code and CAL low, so the model itself is used
+unchanged. The model runs with a step of 2 ns. At tt_27C_1v26, 15
+offsets within 20 uV of the search thresholds of codes 1 to 31, and zero,
+gave the same codes and the same VOUT to 1 nV with the model's own step
+of 0.1 ns.
+
+The parameters come from the model bench (``signoff sim
+signoff/larldo.toml model --corner NAME``) at each corner, with ldo_ea,
+ldo_trim_dac and ldo_latch extracted and the other blocks as schematics.
+Every corner met model_agreement (0.006 to 0.019 mV) and model_error in
+those runs. For other temperatures and VIN, benches/model_at.py repeats
+the block runs of the bench from a corner's run folder, with the corner's
+header copied and its .temp and vdd lines changed, so the process, the
+extracted netlists and the decks are those of the corner. At the
+corner's own temperature and VIN it gives the same model.args as the
+bench. The three targets and the runs they make are listed below.
+
+.. table:: Sweep targets
+
+   ===============  ===============================================  ==========================
+   Target           Runs                                             Table and summary
+   ===============  ===============================================  ==========================
+   make sweep-cal   model bench at five corners, 1200 offsets each   build/sweeps/cal/cal.csv
+   make sweep-held  block runs at -40, 27 and 105 C, code held       build/sweeps/held/held.csv
+   make sweep-vin   block runs at 1.20 to 1.32 V, five offsets       build/sweeps/vin/vin.csv
+   ===============  ===============================================  ==========================
+
+Each target also writes a text summary beside its table (cal.txt,
+held.txt, vin.txt), and ``make sweep-cal`` draws doc/cal_sweep.png.
+
+9.2 Calibration over the DAC range
+----------------------------------
+
+``make sweep-cal`` calibrates the model at 1200 input offsets a corner,
+spaced evenly from two DAC steps below the search balance of code 00000
+to two steps above that of code 11111. The DAC range is taken as the
+span between those two balances, which holds 1062 of the offsets at
+every corner. The table below gives the range and mean step at the
+amplifier input and the error of settled VOUT (less 1.000 V) over the
+offsets inside the range.
+
+.. table:: Calibration sweep, model, offsets inside the DAC range
+
+   ============  ===================  ========  =================  =================  ===========
+   Corner        Range (input)        Step      Error at 5 mA      Error at 0.1 mA    Within 6 mV
+   ============  ===================  ========  =================  =================  ===========
+   tt_27C_1v26   -14.67 to +14.22 mV  0.932 mV  -1.28 to -0.25 mV  +0.60 to +1.63 mV  100%
+   ss_m40C_1v20  -11.11 to +10.78 mV  0.706 mV  -1.34 to -0.56 mV  +0.03 to +0.82 mV  100%
+   ss_105C_1v20  -17.35 to +16.82 mV  1.102 mV  -2.94 to -1.72 mV  +0.08 to +1.30 mV  100%
+   ff_m40C_1v32  -12.57 to +12.20 mV  0.799 mV  -0.21 to +0.68 mV  +1.09 to +1.98 mV  100%
+   ff_105C_1v32  -19.06 to +18.48 mV  1.211 mV  -1.07 to +0.28 mV  +1.60 to +2.95 mV  100%
+   ============  ===================  ========  =================  =================  ===========
+
+Every offset inside the range meets the 6 mV of the specification at
+both loads, and the worst error is -2.94 mV (ss_105C_1v20, 5 mA). Every
+one of the 6000 codes equals the code of a static search on the model's
+settled A - B with the latch threshold included, so no code misses, and
+READY rose 12.25 us after EN at every point.
+
+The residual of the search, the input offset less the offset that the
+found code cancels in run (CAL low), lies between -0.51 and +0.51 of a
+step at every corner. The half unit thus centres the quantisation error
+as review row R4 asks. The error at VOUT is still one-sided at most
+corners: it is negative at 5 mA at tt_27C_1v26, ss_m40C_1v20 and
+ss_105C_1v20, and positive at 0.1 mA at every corner. The share of
+positive errors at 5 mA is 76.5% at ff_m40C_1v32 and 20.3% at
+ff_105C_1v32. The cause is the systematic error of the closed loop, not
+the search. The search balances A and B with the pass device held off,
+while in run the amplifier needs an input of vin_full (-0.69 mV at
+tt_27C_1v26) to hold GATE at the 5 mA level and vin_light (+1.01 mV) at
+0.1 mA. Referred to VOUT these are -0.77 and +1.12 mV, larger than the
+half step of 0.52 mV, so the centred residual sits on a shifted centre.
+The same error is seen on transistors in the cal bench (2.1).
+
+Offsets past the range ends give codes 00000 and 11111, as listed below
+(the number of points in brackets). The ends move by less than one grid
+spacing from the balances of codes 0 and 31, because the latch
+threshold of about +0.25 mV at A - B moves every search threshold by
+about 20 uV at the input. Past the ends the error grows with the offset
+over the divider ratio. Two steps past the ends it reaches -5.34 mV at
+ss_105C_1v20 (5 mA) and +4.31 mV at ff_105C_1v32 (0.1 mA).
+
+.. table:: Offsets that give the end codes, model
+
+   ============  =========================  ========================
+   Corner        Code 00000                 Code 11111
+   ============  =========================  ========================
+   tt_27C_1v26   -16.53 to -13.76 mV (103)  +14.21 to +16.09 mV (70)
+   ss_m40C_1v20  -12.52 to -10.42 mV (103)  +10.77 to +12.19 mV (70)
+   ss_105C_1v20  -19.55 to -16.27 mV (103)  +16.80 to +19.02 mV (70)
+   ff_m40C_1v32  -14.17 to -11.79 mV (103)  +12.19 to +13.80 mV (70)
+   ff_105C_1v32  -21.49 to -17.88 mV (103)  +18.47 to +20.91 mV (70)
+   ============  =========================  ========================
+
+The figure below, doc/cal_sweep.png, comes from the run of ``make
+sweep-cal`` on the model with parameters from the block runs with ldo_ea,
+ldo_trim_dac and ldo_latch extracted. It shows the error at 5 mA over
+every offset of the sweep.
+
+.. image:: cal_sweep.png

@@ -57,8 +57,12 @@ all five corners, unless a row says otherwise.
      - Margin
      - Half unit moves from A to B when CAL falls
      - cal, 30 mismatch samples at tt_27C_1v26: error -1.14 to +3.22 mV,
-       both signs. The model (doc/design_notes.rst, 8.1) takes an added
-       input offset for that sweep, which is not run yet.
+       both signs. ``make sweep-cal`` on the model, 1200 offsets at each
+       corner: residual of the search -0.51 to +0.51 of a step, so the
+       half unit centres it. The error at VOUT keeps the loop's own
+       systematic part, -0.77 mV at 5 mA and +1.12 mV at 0.1 mA at
+       tt_27C_1v26, and is one-sided at most corners (design notes,
+       9.2).
    * - R5
      - Overshoot when CAL falls and GATE loses its pull-up
      - Blocks
