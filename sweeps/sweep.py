@@ -438,7 +438,36 @@ def parameters_at(args, corner, temp, vin):
     return block_runs(corner, run, temp, vin, out)
 
 
-def held_text(summaries):
+def span_within(offsets, errors, limit=SPEC_MV):
+    """Widest run of neighbouring offsets around zero whose errors all lie within the limit."""
+    pairs = sorted(zip(offsets, errors))
+    start = min(range(len(pairs)), key=lambda index: abs(pairs[index][0]))
+    if abs(pairs[start][1]) > limit:
+        return None
+    low = high = start
+    while low > 0 and abs(pairs[low - 1][1]) <= limit:
+        low -= 1
+    while high < len(pairs) - 1 and abs(pairs[high + 1][1]) <= limit:
+        high += 1
+    return pairs[low][0], pairs[high][0]
+
+
+def held_spans(table, corners):
+    """Offsets of each corner that stay within the limit at every temperature and both loads."""
+    spans = {}
+    for corner in corners:
+        worst_of = {}
+        for row in table:
+            if row["corner"] == corner and row["inside"]:
+                error = max(abs(row["error_full_mv"]), abs(row["error_light_mv"]))
+                worst_of[row["offset_mv"]] = max(worst_of.get(row["offset_mv"], 0.0), error)
+        if not worst_of:
+            raise SweepError(f"no held offset of {corner} inside the range")
+        spans[corner] = span_within(list(worst_of), list(worst_of.values()))
+    return spans
+
+
+def held_text(summaries, spans):
     lines = ["Code found at the corner's temperature, held with the corner's process and VIN",
              "Parameters from signoff sim signoff/larldo.toml model --corner NAME, and from "
              "benches/model_at.py at the other temperatures, ldo_ea, ldo_trim_dac and ldo_latch extracted",
@@ -450,6 +479,10 @@ def held_text(summaries):
         lines.append(f"{summary['corner']:<14} {summary['temp']:5g} {full['min']:+9.3f} {full['max']:+7.3f} "
                      f"{full['worst']:+7.3f} {full['share'] * 100:6.1f}% {light['min']:+10.3f} "
                      f"{light['max']:+7.3f} {light['worst']:+7.3f} {light['share'] * 100:6.1f}%")
+    lines.append("")
+    for corner, span in spans.items():
+        within = "none" if span is None else f"{span[0]:+.3f} to {span[1]:+.3f} mV"
+        lines.append(f"{corner}: offsets within {SPEC_MV:g} mV at every temperature and both loads: {within}")
     return "\n".join(lines) + "\n"
 
 
@@ -498,7 +531,7 @@ def sweep_held(args):
                           "full": error_figures([row["error_full_mv"] for row in kept]),
                           "light": error_figures([row["error_light_mv"] for row in kept])})
     write_csv(os.path.join(args.out, "held.csv"), table, HELD_FIELDS)
-    text = held_text(summaries)
+    text = held_text(summaries, held_spans(table, args.corners))
     with open(os.path.join(args.out, "held.txt"), "w") as handle:
         handle.write(text)
     return text

@@ -167,6 +167,24 @@ def test_code_spans():
     assert sweep.code_spans(offsets, codes, 7) == []
 
 
+def test_span_within():
+    offsets = [-3.0, -2.0, -1.0, 0.1, 1.0, 2.0, 3.0]
+    errors = [-7.0, 5.0, -6.0, 1.0, 6.5, 2.0, 1.0]
+    assert sweep.span_within(offsets, errors) == (-2.0, 0.1)
+    assert sweep.span_within(list(reversed(offsets)), list(reversed(errors))) == (-2.0, 0.1)
+    assert sweep.span_within([0.0, 1.0], [-6.5, 0.0]) is None
+
+
+def test_held_spans():
+    table = [{"corner": "c", "inside": 1, "offset_mv": offset, "error_full_mv": full, "error_light_mv": light}
+             for offset, full, light in ((-2.0, 1.0, -6.2), (-1.0, 1.0, 1.0), (0.0, 0.5, 0.5), (1.0, 5.9, 1.0),
+                                         (2.0, 7.0, 1.0))]
+    table.append({"corner": "c", "inside": 1, "offset_mv": 1.0, "error_full_mv": 2.0, "error_light_mv": -6.1})
+    assert sweep.held_spans(table, ["c"]) == {"c": (-1.0, 0.0)}
+    with pytest.raises(sweep.SweepError, match="no held offset"):
+        sweep.held_spans(table, ["d"])
+
+
 def test_csv_round_trip(tmp_path):
     path = tmp_path / "cal.csv"
     rows = [{name: 1.5 if name.endswith("_mv") else 1 for name in sweep.CAL_FIELDS}]
