@@ -34,11 +34,8 @@ SAME_MV = 0.01
 SOURCES = ("rtl/larldo_sar.sv", "model/larldo_model.sv", "sweeps/larldo_sweep_tb.sv")
 BENCH = "larldo_sweep_tb"
 
-# plusargs of the model bench that the sweep sets itself
-RUN_SETTINGS = ("iload", "offset", "en_time", "stop_time", "average_time")
-PARAMETERS = ("vin", "ratio", "r_divider", "c_out", "pass_vout", "gate_full", "gate_light", "pass_i_full",
-              "pass_i_light", "pass_gout_full", "vos", "a1", "gm1", "vin_full", "vin_light", "i_max", "tau1",
-              "i_bit0", "i_bit1", "i_bit2", "i_bit3", "i_bit4", "i_half", "latch_offset", "latch_delay", "vref")
+# the model's own plusargs and the bench reference; load and offset are set by the sweep
+PARAMETERS = model_at.model.MODEL_ARGS + ("vref",)
 
 PLUSARG = re.compile(r"^\+([a-z][a-z0-9_]*)=([-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?)$")
 POINT_FIELDS = 9
