@@ -476,3 +476,52 @@ sweep-cal`` on the model, with parameters from the block runs with
 ldo_ea, ldo_trim_dac and ldo_latch extracted.
 
 .. image:: cal_sweep.png
+
+8.2 Code held across temperature
+--------------------------------
+
+``make sweep-held`` holds the code found at each corner's temperature at
+-40, 27 and 105 C, with the process and VIN of the corner. The table
+below gives the worst error at either load at the far temperature and
+the input offsets for which the error stays within 6 mV at all three
+temperatures and both loads.
+
+.. table:: Code held from -40 to 105 C, model
+
+   ============  =============  ==================  ===================
+   Corner        Held at        Worst error         Offsets within 6 mV
+   ============  =============  ==================  ===================
+   tt_27C_1v26   -40 and 105 C  -5.80 mV            -14.65 to +14.21 mV
+   ss_m40C_1v20  105 C          -9.57 mV            -8.30 to +5.08 mV
+   ss_105C_1v20  -40 C          -8.22 mV            -11.77 to +13.29 mV
+   ff_m40C_1v32  105 C          +9.69 mV            -5.35 to +8.97 mV
+   ff_105C_1v32  -40 C          +8.93 mV            -15.37 to +10.97 mV
+   ============  =============  ==================  ===================
+
+A held code misses 6 mV at the far temperature for the larger offsets,
+because the DAC cancels a fixed current while gm1 changes with
+temperature. An input offset between -5.35 and +5.08 mV is held within
+6 mV at every corner.
+
+8.3 Code against VIN
+--------------------
+
+``make sweep-vin`` calibrates the model at VIN of 1.20, 1.23, 1.26, 1.29
+and 1.32 V with the process and temperature of tt_27C_1v26, ss_105C_1v20
+and ff_m40C_1v32, at input offsets of -8, -4, 0, +4 and +8 mV. The table
+below gives the code found with no offset and the worst error of the five
+offsets at each VIN.
+
+.. table:: Code with no offset and worst error against VIN, model
+
+   ============  ============  ============  ============  ============  ============
+   Corner        1.20 V        1.23 V        1.26 V        1.29 V        1.32 V
+   ============  ============  ============  ============  ============  ============
+   tt_27C_1v26   15, -1.54 mV  15, -1.49 mV  15, +1.32 mV  15, +1.47 mV  15, +1.90 mV
+   ss_105C_1v20  15, -2.87 mV  15, -2.28 mV  15, -1.88 mV  15, +1.59 mV  15, +1.80 mV
+   ff_m40C_1v32  15, +1.21 mV  15, +1.35 mV  15, +1.71 mV  15, +1.80 mV  15, +1.82 mV
+   ============  ============  ============  ============  ============  ============
+
+The code moves by at most one step over the VIN range at any of the
+offsets, and every error stays within 6 mV. The sweeps, their run times
+and the cause of each result are given in the design notes, section 9.

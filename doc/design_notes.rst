@@ -1186,3 +1186,122 @@ ldo_trim_dac and ldo_latch extracted. It shows the error at 5 mA over
 every offset of the sweep.
 
 .. image:: cal_sweep.png
+
+9.3 Code held across temperature
+--------------------------------
+
+``make sweep-held`` takes the code that the calibration sweep found at
+each offset and holds it at -40, 27 and 105 C with the process and VIN
+of the corner, the SAR in reset and the trim input driven by the bench.
+benches/model_at.py makes the parameters of the two other temperatures of
+each corner from block runs, ten in all. At the corner's own temperature
+the held runs must give the errors of the calibration sweep to within
+0.01 mV, or the sweep stops. The table below gives the error over the
+offsets inside the DAC range and the share of them within 6 mV.
+
+.. table:: Code held at other temperatures, model, offsets inside the DAC range
+
+   ============  =======  =================  ======  =================  ======
+   Corner        Held at  Error at 5 mA      Within  Error at 0.1 mA    Within
+   ============  =======  =================  ======  =================  ======
+   tt_27C_1v26   -40 C    -3.86 to +3.00 mV  100%    -2.53 to +4.33 mV  100%
+                 105 C    -5.80 to +3.02 mV  100%    -3.08 to +5.74 mV  100%
+   ss_m40C_1v20  27 C     -4.83 to +1.83 mV  100%    -2.87 to +3.79 mV  100%
+                 105 C    -9.57 to +4.73 mV  78.0%   -6.56 to +7.75 mV  88.0%
+   ss_105C_1v20  -40 C    -8.22 to +6.10 mV  86.0%   -6.84 to +7.48 mV  88.5%
+                 27 C     -5.82 to +2.79 mV  100%    -3.86 to +4.75 mV  100%
+   ff_m40C_1v32  27 C     -3.59 to +3.51 mV  100%    -1.75 to +5.34 mV  100%
+                 105 C    -8.02 to +7.02 mV  84.8%   -5.35 to +9.69 mV  75.5%
+   ff_105C_1v32  -40 C    -7.37 to +7.63 mV  84.6%   -6.07 to +8.93 mV  82.1%
+                 27 C     -4.54 to +4.44 mV  100%    -2.70 to +6.27 mV  99.2%
+   ============  =======  =================  ======  =================  ======
+
+The held code misses the 6 mV of the specification at the far end of the
+temperature range for the larger offsets at every corner but
+tt_27C_1v26. The worst errors are -9.57 mV (ss_m40C_1v20 held at 105 C,
+5 mA) and +9.69 mV (ff_m40C_1v32 held at 105 C, 0.1 mA). This is a
+result of the design, not of the sweep. The DAC cancels an offset with a
+fixed current, worth I/gm1 at the input, and gm1 changes with
+temperature, so the cancelled offset grows or shrinks in proportion to
+the offset itself (2.2). The error therefore rises from the centre of the
+range to its ends, with the sign of the offset. The offsets for which
+the held code stays within 6 mV at -40, 27 and 105 C and at both loads
+are listed below, as the widest span of neighbouring offsets around
+zero.
+
+.. table:: Input offsets held within 6 mV from -40 to 105 C, model
+
+   ============  =====================================
+   Corner        Offsets
+   ============  =====================================
+   tt_27C_1v26   -14.65 to +14.21 mV (the whole range)
+   ss_m40C_1v20  -8.30 to +5.08 mV
+   ss_105C_1v20  -11.77 to +13.29 mV
+   ff_m40C_1v32  -5.35 to +8.97 mV
+   ff_105C_1v32  -15.37 to +10.97 mV
+   ============  =====================================
+
+An input offset between -5.35 and +5.08 mV is therefore held within
+6 mV over the temperature range at every corner. The 30 mismatch
+samples of the cal bench give untrimmed errors of -4.91 to +3.85 mV at
+VOUT, about -4.4 to +3.5 mV at the input, inside that span, and their
+held_trim rows are met (2.2). Offsets larger than about 5 mV would need a
+trim current that tracks gm1, as review row R17 names. Temperatures between
+the three were not run.
+
+9.4 Code against VIN
+--------------------
+
+``make sweep-vin`` calibrates the model at five VIN from 1.20 to 1.32 V,
+with the process and temperature of tt_27C_1v26, ss_105C_1v20 and
+ff_m40C_1v32, at input offsets of -8, -4, 0, +4 and +8 mV. The
+parameters of the twelve VIN other than the corners' own come from block
+runs of benches/model_at.py. The table below gives the code found and
+the error at 5 mA and 0.1 mA at the two ends and the middle of the VIN
+range.
+
+.. table:: Code and error (mV, 5 mA and 0.1 mA) against VIN, model
+
+   ============  ======  ================  ================  ================
+   Corner        Offset  1.20 V            1.26 V            1.32 V
+   ============  ======  ================  ================  ================
+   tt_27C_1v26   -8 mV   6, -0.86, +1.21   7, -1.13, +0.75   7, -0.49, +1.26
+                 0 mV    15, -1.08, +0.99  15, -0.56, +1.32  15, -0.14, +1.62
+                 +8 mV   24, -1.15, +0.92  24, -0.89, +0.99  24, -0.72, +1.04
+   ss_105C_1v20  -8 mV   8, -2.35, +0.66   8, -1.30, +1.23   8, -0.53, +1.80
+                 0 mV    15, -2.08, +0.94  15, -1.24, +1.30  15, -0.69, +1.65
+                 +8 mV   23, -2.87, +0.15  22, -1.02, +1.52  22, -0.69, +1.65
+   ff_m40C_1v32  -8 mV   5, -0.74, +0.76   5, -0.12, +1.27   5, +0.43, +1.73
+                 0 mV    15, -0.29, +1.21  15, +0.09, +1.48  15, +0.41, +1.71
+                 +8 mV   26, -0.57, +0.94  26, -0.45, +0.93  25, +0.50, +1.79
+   ============  ======  ================  ================  ================
+
+The code moves by at most one step over the VIN range at any offset,
+and the worst error of the 75 points is -2.87 mV at 5 mA and +1.90 mV at
+0.1 mA. VIN shifts the systematic error by about 1 mV from 1.20 to
+1.32 V at 5 mA (-1.08 to -0.14 mV at tt_27C_1v26 with no offset),
+because the GATE level that carries 5 mA follows VIN (0.454 to 0.605 V at
+tt_27C_1v26), and with it the input level that holds GATE there
+(vin_full, -1.15 to -0.32 mV). The full table is build/sweeps/vin/vin.txt.
+
+9.5 Run times
+-------------
+
+The targets were run one after the other from an empty build/sweeps on
+the 8-core machine, with at most two jobs at a time. Their times are
+given below.
+
+.. table:: Run times of the sweep targets
+
+   ===============  ===================================================  ===========================
+   Target           Runs                                                 Time
+   ===============  ===================================================  ===========================
+   make sweep-cal   model bench at five corners, then 6000 model points  898 s (387 s of model runs)
+   make sweep-held  ten block runs, then 18000 held points               610 s
+   make sweep-vin   twelve block runs, then 75 model points              195 s
+   ===============  ===================================================  ===========================
+
+The model bench takes about 100 s a corner, most of it in the transistor
+run, and the block runs of benches/model_at.py about 40 s each. A point
+of the calibration sweep takes about 0.15 s of Icarus time for 19 us of
+simulated time, and a held point about a third of that.
