@@ -1160,13 +1160,15 @@ tt_27C_1v26) to hold GATE at the 5 mA level and vin_light (+1.01 mV) at
 half step of 0.52 mV, so the centred residual sits on a shifted centre.
 The same error is seen on transistors in the cal bench (2.1).
 
-Offsets past the range ends give codes 00000 and 11111, as listed below
-(the number of points in brackets). The ends move by less than one grid
-spacing from the balances of codes 0 and 31, because the latch
-threshold of about +0.25 mV at A - B moves every search threshold by
-about 20 uV at the input. Past the ends the error grows with the offset
-over the divider ratio. Two steps past the ends it reaches -5.34 mV at
-ss_105C_1v20 (5 mA) and +4.31 mV at ff_105C_1v32 (0.1 mA).
+The offsets that gave codes 00000 and 11111 are listed below, with the
+number of points in brackets. Code 00000 covers the offsets below the
+range and its first step, up to the search balance of code 1, and code
+11111 starts at the balance of code 31. Both edges lie about 20 uV
+lower than the balances, because the latch threshold of about +0.25 mV
+at A - B moves every search threshold by that much at the input. Past
+the ends the error grows with the offset over the divider ratio. Two
+steps past the ends it reaches -5.34 mV at ss_105C_1v20 (5 mA) and
++4.31 mV at ff_105C_1v32 (0.1 mA).
 
 .. table:: Offsets that give the end codes, model
 
