@@ -1065,3 +1065,245 @@ ratio as 0.95 and miss the row, while the agreement still holds.
    tt_27C_1v26     -53.03 mV     -53.09 mV    0.064
    ss_105C_1v20    -54.19 mV     -54.41 mV    0.215
    ==============  ============  ===========  ============
+
+9 Model sweeps
+==============
+
+9.1 Sweep bench
+---------------
+
+The calibration is swept over many input offsets on the real-number model,
+which is far too slow on transistors. sweeps/larldo_sweep_tb.sv holds the
+model and rtl/larldo_sar.sv, and reads a list of offsets (and codes) from
+a file, so that one Icarus run covers a whole corner. Each point takes EN
+low for at least 1.25 us, which brings VOUT and A - B back to zero, sets
+the offset on the model's offset input and raises EN half a clock period
+after a rising edge, as the model bench does. VOUT is averaged over the
+microsecond before 15 us after EN at 5 mA, as in the model bench, and
+then over the third microsecond after the load falls to 0.1 mA. Each
+average is compared with the microsecond before it, and sweeps/sweep.py
+stops with an error when VOUT still moves by more than 0.01 mV, when a
+point line or the closing count is missing, or when a line is garbled.
+
+In a held run the SAR is kept in reset and the bench drives the model's
+trim input with a given code and CAL low, so the model itself is used
+unchanged. The model runs with a step of 2 ns. At tt_27C_1v26, 15
+offsets within 20 uV of the search thresholds of codes 1 to 31, and zero,
+gave the same codes and the same VOUT to 1 nV with the model's own step
+of 0.1 ns.
+
+The parameters come from the model bench (``signoff sim
+signoff/larldo.toml model --corner NAME``) at each corner, with ldo_ea,
+ldo_trim_dac and ldo_latch extracted and the other blocks as schematics.
+Every corner met model_agreement (0.006 to 0.019 mV) and model_error in
+those runs. For other temperatures and VIN, benches/model_at.py repeats
+the block runs of the bench from a corner's run folder, with the corner's
+header copied and its .temp and vdd lines changed, so the process, the
+extracted netlists and the decks are those of the corner. At the
+corner's own temperature and VIN it gives the same model.args as the
+bench. The three targets and the runs they make are listed below.
+
+.. table:: Sweep targets
+
+   ===============  ===============================================  ==========================
+   Target           Runs                                             Table and summary
+   ===============  ===============================================  ==========================
+   make sweep-cal   model bench at five corners, 1200 offsets each   build/sweeps/cal/cal.csv
+   make sweep-held  block runs at -40, 27 and 105 C, code held       build/sweeps/held/held.csv
+   make sweep-vin   block runs at 1.20 to 1.32 V, five offsets       build/sweeps/vin/vin.csv
+   ===============  ===============================================  ==========================
+
+Each target also writes a text summary beside its table (cal.txt,
+held.txt, vin.txt), and ``make sweep-cal`` draws doc/cal_sweep.png.
+
+9.2 Calibration over the DAC range
+----------------------------------
+
+``make sweep-cal`` calibrates the model at 1200 input offsets a corner,
+spaced evenly from two DAC steps below the search balance of code 00000
+to two steps above that of code 11111. The DAC range is taken as the
+span between those two balances, which holds 1062 of the offsets at
+every corner. The table below gives the range and mean step at the
+amplifier input and the error of settled VOUT (less 1.000 V) over the
+offsets inside the range.
+
+.. table:: Calibration sweep, model, offsets inside the DAC range
+
+   ============  ===================  ========  =================  =================  ===========
+   Corner        Range (input)        Step      Error at 5 mA      Error at 0.1 mA    Within 6 mV
+   ============  ===================  ========  =================  =================  ===========
+   tt_27C_1v26   -14.67 to +14.22 mV  0.932 mV  -1.28 to -0.25 mV  +0.60 to +1.63 mV  100%
+   ss_m40C_1v20  -11.11 to +10.78 mV  0.706 mV  -1.34 to -0.56 mV  +0.03 to +0.82 mV  100%
+   ss_105C_1v20  -17.35 to +16.82 mV  1.102 mV  -2.94 to -1.72 mV  +0.08 to +1.30 mV  100%
+   ff_m40C_1v32  -12.57 to +12.20 mV  0.799 mV  -0.21 to +0.68 mV  +1.09 to +1.98 mV  100%
+   ff_105C_1v32  -19.06 to +18.48 mV  1.211 mV  -1.07 to +0.28 mV  +1.60 to +2.95 mV  100%
+   ============  ===================  ========  =================  =================  ===========
+
+Every offset inside the range meets the 6 mV of the specification at
+both loads, and the worst error is -2.94 mV (ss_105C_1v20, 5 mA). Every
+one of the 6000 codes equals the code of a static search on the model's
+settled A - B with the latch threshold included, so no code misses, and
+READY rose 12.25 us after EN at every point.
+
+The residual of the search, the input offset less the offset that the
+found code cancels in run (CAL low), lies between -0.51 and +0.51 of a
+step at every corner. The half unit thus centres the quantisation error
+as review row R4 asks. The error at VOUT is still one-sided at most
+corners: it is negative at 5 mA at tt_27C_1v26, ss_m40C_1v20 and
+ss_105C_1v20, and positive at 0.1 mA at every corner. The share of
+positive errors at 5 mA is 76.5% at ff_m40C_1v32 and 20.3% at
+ff_105C_1v32. The cause is the systematic error of the closed loop, not
+the search. The search balances A and B with the pass device held off,
+while in run the amplifier needs an input of vin_full (-0.69 mV at
+tt_27C_1v26) to hold GATE at the 5 mA level and vin_light (+1.01 mV) at
+0.1 mA. Referred to VOUT these are -0.77 and +1.12 mV, larger than the
+half step of 0.52 mV, so the centred residual sits on a shifted centre.
+The same error is seen on transistors in the cal bench (2.1).
+
+The offsets that gave codes 00000 and 11111 are listed below, with the
+number of points in brackets. Code 00000 covers the offsets below the
+range and its first step, up to the search balance of code 1, and code
+11111 starts at the balance of code 31. Both edges lie about 20 uV
+lower than the balances, because the latch threshold of about +0.25 mV
+at A - B moves every search threshold by that much at the input. Past
+the ends the error grows with the offset over the divider ratio. Two
+steps past the ends it reaches -5.34 mV at ss_105C_1v20 (5 mA) and
++4.31 mV at ff_105C_1v32 (0.1 mA).
+
+.. table:: Offsets that give the end codes, model
+
+   ============  =========================  ========================
+   Corner        Code 00000                 Code 11111
+   ============  =========================  ========================
+   tt_27C_1v26   -16.53 to -13.76 mV (103)  +14.21 to +16.09 mV (70)
+   ss_m40C_1v20  -12.52 to -10.42 mV (103)  +10.77 to +12.19 mV (70)
+   ss_105C_1v20  -19.55 to -16.27 mV (103)  +16.80 to +19.02 mV (70)
+   ff_m40C_1v32  -14.17 to -11.79 mV (103)  +12.19 to +13.80 mV (70)
+   ff_105C_1v32  -21.49 to -17.88 mV (103)  +18.47 to +20.91 mV (70)
+   ============  =========================  ========================
+
+The figure below, doc/cal_sweep.png, comes from the run of ``make
+sweep-cal`` on the model with parameters from the block runs with ldo_ea,
+ldo_trim_dac and ldo_latch extracted. It shows the error at 5 mA over
+every offset of the sweep.
+
+.. image:: cal_sweep.png
+
+9.3 Code held across temperature
+--------------------------------
+
+``make sweep-held`` takes the code that the calibration sweep found at
+each offset and holds it at -40, 27 and 105 C with the process and VIN
+of the corner, the SAR in reset and the trim input driven by the bench.
+benches/model_at.py makes the parameters of the two other temperatures of
+each corner from block runs, ten in all. At the corner's own temperature
+the held runs must give the errors of the calibration sweep to within
+0.01 mV, or the sweep stops. The table below gives the error over the
+offsets inside the DAC range and the share of them within 6 mV.
+
+.. table:: Code held at other temperatures, model, offsets inside the DAC range
+
+   ============  =======  =================  ======  =================  ======
+   Corner        Held at  Error at 5 mA      Within  Error at 0.1 mA    Within
+   ============  =======  =================  ======  =================  ======
+   tt_27C_1v26   -40 C    -3.86 to +3.00 mV  100%    -2.53 to +4.33 mV  100%
+                 105 C    -5.80 to +3.02 mV  100%    -3.08 to +5.74 mV  100%
+   ss_m40C_1v20  27 C     -4.83 to +1.83 mV  100%    -2.87 to +3.79 mV  100%
+                 105 C    -9.57 to +4.73 mV  78.0%   -6.56 to +7.75 mV  88.0%
+   ss_105C_1v20  -40 C    -8.22 to +6.10 mV  86.0%   -6.84 to +7.48 mV  88.5%
+                 27 C     -5.82 to +2.79 mV  100%    -3.86 to +4.75 mV  100%
+   ff_m40C_1v32  27 C     -3.59 to +3.51 mV  100%    -1.75 to +5.34 mV  100%
+                 105 C    -8.02 to +7.02 mV  84.8%   -5.35 to +9.69 mV  75.5%
+   ff_105C_1v32  -40 C    -7.37 to +7.63 mV  84.6%   -6.07 to +8.93 mV  82.1%
+                 27 C     -4.54 to +4.44 mV  100%    -2.70 to +6.27 mV  99.2%
+   ============  =======  =================  ======  =================  ======
+
+The held code misses the 6 mV of the specification at the far end of the
+temperature range for the larger offsets at every corner but
+tt_27C_1v26. The worst errors are -9.57 mV (ss_m40C_1v20 held at 105 C,
+5 mA) and +9.69 mV (ff_m40C_1v32 held at 105 C, 0.1 mA). This is a
+result of the design, not of the sweep. The DAC cancels an offset with a
+fixed current, worth I/gm1 at the input, and gm1 changes with
+temperature, so the cancelled offset grows or shrinks in proportion to
+the offset itself (2.2). The error therefore rises from the centre of the
+range to its ends, with the sign of the offset. The offsets for which
+the held code stays within 6 mV at -40, 27 and 105 C and at both loads
+are listed below, as the widest span of neighbouring offsets around
+zero.
+
+.. table:: Input offsets held within 6 mV from -40 to 105 C, model
+
+   ============  =====================================
+   Corner        Offsets
+   ============  =====================================
+   tt_27C_1v26   -14.65 to +14.21 mV (the whole range)
+   ss_m40C_1v20  -8.30 to +5.08 mV
+   ss_105C_1v20  -11.77 to +13.29 mV
+   ff_m40C_1v32  -5.35 to +8.97 mV
+   ff_105C_1v32  -15.37 to +10.97 mV
+   ============  =====================================
+
+An input offset between -5.35 and +5.08 mV is therefore held within
+6 mV over the temperature range at every corner. The 30 mismatch
+samples of the cal bench give untrimmed errors of -4.91 to +3.85 mV at
+VOUT, about -4.4 to +3.5 mV at the input, inside that span, and their
+held_trim rows are met (2.2). Offsets larger than about 5 mV would need a
+trim current that tracks gm1, as review row R17 names. Temperatures between
+the three were not run.
+
+9.4 Code against VIN
+--------------------
+
+``make sweep-vin`` calibrates the model at five VIN from 1.20 to 1.32 V,
+with the process and temperature of tt_27C_1v26, ss_105C_1v20 and
+ff_m40C_1v32, at input offsets of -8, -4, 0, +4 and +8 mV. The
+parameters of the twelve VIN other than the corners' own come from block
+runs of benches/model_at.py. The table below gives the code found and
+the error at 5 mA and 0.1 mA at the two ends and the middle of the VIN
+range.
+
+.. table:: Code and error (mV, 5 mA and 0.1 mA) against VIN, model
+
+   ============  ======  ================  ================  ================
+   Corner        Offset  1.20 V            1.26 V            1.32 V
+   ============  ======  ================  ================  ================
+   tt_27C_1v26   -8 mV   6, -0.86, +1.21   7, -1.13, +0.75   7, -0.49, +1.26
+                 0 mV    15, -1.08, +0.99  15, -0.56, +1.32  15, -0.14, +1.62
+                 +8 mV   24, -1.15, +0.92  24, -0.89, +0.99  24, -0.72, +1.04
+   ss_105C_1v20  -8 mV   8, -2.35, +0.66   8, -1.30, +1.23   8, -0.53, +1.80
+                 0 mV    15, -2.08, +0.94  15, -1.24, +1.30  15, -0.69, +1.65
+                 +8 mV   23, -2.87, +0.15  22, -1.02, +1.52  22, -0.69, +1.65
+   ff_m40C_1v32  -8 mV   5, -0.74, +0.76   5, -0.12, +1.27   5, +0.43, +1.73
+                 0 mV    15, -0.29, +1.21  15, +0.09, +1.48  15, +0.41, +1.71
+                 +8 mV   26, -0.57, +0.94  26, -0.45, +0.93  25, +0.50, +1.79
+   ============  ======  ================  ================  ================
+
+The code moves by at most one step over the VIN range at any offset,
+and the worst error of the 75 points is -2.87 mV at 5 mA and +1.90 mV at
+0.1 mA. VIN shifts the systematic error by about 1 mV from 1.20 to
+1.32 V at 5 mA (-1.08 to -0.14 mV at tt_27C_1v26 with no offset),
+because the GATE level that carries 5 mA follows VIN (0.454 to 0.605 V at
+tt_27C_1v26), and with it the input level that holds GATE there
+(vin_full, -1.15 to -0.32 mV). The full table is build/sweeps/vin/vin.txt.
+
+9.5 Run times
+-------------
+
+The targets were run one after the other from an empty build/sweeps on
+the 8-core machine, with at most two jobs at a time. Their times are
+given below.
+
+.. table:: Run times of the sweep targets
+
+   ===============  ===================================================  ===========================
+   Target           Runs                                                 Time
+   ===============  ===================================================  ===========================
+   make sweep-cal   model bench at five corners, then 6000 model points  898 s (387 s of model runs)
+   make sweep-held  ten block runs, then 18000 held points               610 s
+   make sweep-vin   twelve block runs, then 75 model points              195 s
+   ===============  ===================================================  ===========================
+
+The model bench takes about 100 s a corner, most of it in the transistor
+run, and the block runs of benches/model_at.py about 40 s each. A point
+of the calibration sweep takes about 0.15 s of Icarus time for 19 us of
+simulated time, and a held point about a third of that.
