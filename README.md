@@ -250,12 +250,21 @@ worst setup and hold slack over the slow and fast libraries. The stock
 `make lvs` of the flow fails as installed, so the routed SAR has no LVS
 run.
 
-Two records run outside CI. `make held-trim` runs cal with 30 mismatch
-samples at ss_m40C_1v20 and ff_105C_1v32, holding each code found to the
-far temperature. `make crossings` runs the shortest bench of each block at
-the crossings of the corner ranges, EN pulsed low in the search, and input
-offsets past the DAC's range (benches/crossings/runs.txt). Their results
-are in doc/design_notes.rst, sections 2.2 and 7.
+Five records run outside CI, and their results, misses included, are in
+doc/design_notes.rst. `make held-trim` runs cal with 30 mismatch samples
+at ss_m40C_1v20 and ff_105C_1v32, holding each code found to the far
+temperature (section 2.2). `make crossings` runs the shortest bench of
+each block at the crossings of the corner ranges, EN pulsed low in the
+search, and input offsets past the DAC's range (benches/crossings/runs.txt,
+section 7). Three sweeps run on the real-number model with parameters from
+the model bench at each corner (section 9, and the datasheet, section 8).
+`make sweep-cal` calibrates 1200 input offsets a corner, and every offset
+inside the DAC's range ends within 6 mV. `make sweep-held` holds each code
+found at -40, 27 and 105 C. Every input offset from -5.35 to +5.08 mV
+stays within 6 mV, but larger ones miss it at the far temperature at four
+of the five corners (worst -9.57 mV, ss_m40C_1v20 held at 105 C). `make sweep-vin` calibrates
+at VIN from 1.20 to 1.32 V, and the code moves by at most one step. The
+three sweeps take about 15, 10 and 3 minutes.
 
 CI runs `.ci/run`, which installs its packages, runs `make test` and then
 `signoff run` on each configuration in signoff/, and prints
@@ -270,8 +279,10 @@ The folders of the project are listed below.
 |---|---|
 | spice/ | one subcircuit a file, and the top-level wiring |
 | rtl/ | the SAR and its d_cosim wrapper |
-| tb/ | SAR testbenches in Icarus |
+| tb/ | SAR testbenches in Icarus, the self-checking one around the model |
 | model/ | real-number model of the regulator and its testbench with the SAR |
+| sweeps/ | calibration sweeps on the model, their testbench, scripts and plot |
+| flow/ | OpenROAD flow configuration, constraints and run script of the SAR |
 | benches/ | ngspice decks and the scripts that measure their output |
 | tests/ | tests of the scripts, with their inputs in tests/cases/ |
 | layout/ | Magic scripts of the drawn blocks, their build and plot scripts |
