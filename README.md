@@ -269,7 +269,7 @@ three sweeps take about 15, 10 and 3 minutes.
 CI runs `.ci/run`, which installs its packages, runs `make test` and then
 `signoff run` on each configuration in signoff/, and prints
 signoff/pending. One run on a fresh clone of 2026-12-25, with an empty
-HOME, ended green after 14 minutes of wall time, as its last line printed.
+HOME, ended green after 18 minutes of wall time, as its last line printed.
 
 ## 5 Files
 
