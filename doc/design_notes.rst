@@ -1307,3 +1307,28 @@ The model bench takes about 100 s a corner, most of it in the transistor
 run, and the block runs of benches/model_at.py about 40 s each. A point
 of the calibration sweep takes about 0.15 s of Icarus time for 19 us of
 simulated time, and a held point about a third of that.
+
+10 SAR bench and results tables
+===============================
+
+10.1 Garbled parameters read as numbers
+---------------------------------------
+
+The SAR testbench takes the model's parameters as plusargs from
+tb/model_tt.args. Icarus reads ``+a1=1.2x`` as 1.2 and ``+a1=abc`` as 0
+through ``$value$plusargs`` without a warning, so a damaged file would
+have run the bench on wrong parameters. tb/run_sar_tb.sh now accepts only
+``+name=number`` lines, each name once, and gives no figure line
+otherwise.
+
+10.2 Flow rows named as RTL
+---------------------------
+
+The first generation of the results tables from a whole run named the
+source of sar_route, sar_setup and sar_hold as "RTL in Icarus", because
+doc/tables.py gave that label to every bench without a process corner,
+and placed them at tt_27C_1v26, the corner their rows are pinned to.
+The generator now names the run of each of those benches (the routed SAR
+with the slow and fast Liberty, the RTL around the model, the RTL alone)
+and gives them no corner. A case in tests/test_tables.py holds the flow's
+label.
