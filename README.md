@@ -188,6 +188,7 @@ flow take no corner, so their command has none.
 | cal | benches/cal.py | | accuracy, accuracy_mismatch, untrimmed_error, held_trim, held_trim_mismatch, search_slip, search_slip_mismatch, search_margin | `signoff sim signoff/larldo.toml cal --corner tt_27C_1v26` |
 | step | benches/step.sp | benches/step_measure.py | step_undershoot, step_overshoot, step_ring | `signoff sim signoff/larldo.toml step --corner ss_m40C_1v20` |
 | step_small | benches/step_small.sp | benches/step_measure.py | ring_decay | `signoff sim signoff/larldo.toml step_small --corner ss_m40C_1v20` |
+| ripple | benches/ripple.sp | | limit_cycle | `signoff sim signoff/larldo.toml ripple --corner ss_105C_1v20` |
 | latch | benches/latch.sp | | latch_high, latch_low, latch_delay | `signoff sim signoff/larldo.toml latch --corner ss_m40C_1v20` |
 | dac | benches/dac.sp | benches/dac_measure.py | dac_range, dac_step | `signoff sim signoff/larldo.toml dac --corner ff_105C_1v32` |
 | sar_bench | tb/run_sar_tb.sh larldo_sar_tb failures | | sar_bench | `signoff sim signoff/larldo.toml sar_bench` |
