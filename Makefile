@@ -173,9 +173,9 @@ CURVE_RUN      = $(CURVES)/$(1)_$(2)/spec/$(1)/$(2)$(if $(3),_iload_$(3))/$(4)
 CURVE_PLOT    := $(VENV)/bin/python benches
 CURVE_NETLIST := schematic with ldo_ea, ldo_trim_dac and ldo_latch extracted
 
-.PHONY: curves curve-psrr curve-loop curve-step curve-step-small curve-noise curve-dac
+.PHONY: curves curve-psrr curve-loop curve-step curve-step-small curve-noise curve-dac curve-boost
 
-curves: curve-psrr curve-loop curve-step curve-step-small curve-noise curve-dac
+curves: curve-psrr curve-loop curve-step curve-step-small curve-noise curve-dac curve-boost
 
 curve-psrr: venv layout
 	$(call CURVE_SIM,psrr,tt_27C_1v26,--at iload=5m)
@@ -229,6 +229,25 @@ curve-dac: venv layout
 	    --run $(call CURVE_RUN,dac,ss_m40C_1v20,,dac.dat) "ss_m40C_1v20" \
 	    --run $(call CURVE_RUN,dac,ff_105C_1v32,,dac.dat) "ff_105C_1v32" \
 	    --title "dac bench, search state with the pass device held off, tt_27C_1v26, ss_m40C_1v20 and ff_105C_1v32, $(CURVE_NETLIST)"
+
+# The run without the boost is made in a copy of the tree whose top level
+# has the XBOOST line taken out, so that both runs share every other file.
+BOOST_CORNER := ss_m40C_1v20
+NO_BOOST     := $(BUILD)/no_boost
+
+curve-boost: venv layout
+	$(call CURVE_SIM,step,$(BOOST_CORNER))
+	rm -rf $(NO_BOOST)
+	mkdir -p $(NO_BOOST)/$(BUILD)
+	git ls-files | tar -cf - -T - | tar -xf - -C $(NO_BOOST)
+	cp -r $(BUILD)/gds $(NO_BOOST)/$(BUILD)/
+	sed -i '/^XBOOST /d' $(NO_BOOST)/spice/larldo_analog.spice
+	cd $(NO_BOOST) && $(SIGNOFF) sim signoff/larldo.toml step --corner $(BOOST_CORNER) -j $(CURVE_JOBS) \
+	    --out $(CURDIR)/$(CURVES)/step_no_boost || echo "curves: the run without the boost ended with a missed row"
+	$(CURVE_PLOT)/step_plot.py doc/boost.png \
+	    --run $(CURVES)/step_no_boost/spec/step/$(BOOST_CORNER)/step.dat "without the boost" \
+	    --run $(call CURVE_RUN,step,$(BOOST_CORNER),,step.dat) "with the boost" \
+	    --title "step bench, 0.1 to 5 mA and back in 20 ns, $(BOOST_CORNER), with and without ldo_boost, $(CURVE_NETLIST)"
 
 # ----------------------------------------------------------------------------
 # Results tables of the datasheet and the README, from the last full run

@@ -72,15 +72,32 @@ def _crossings(values, level):
 
 def margins(frequency, gain):
     magnitude_db = 20.0 * np.log10(np.abs(gain))
-    phase_deg = np.degrees(np.unwrap(np.angle(gain)))
     log_frequency = np.log10(frequency)
 
-    if gain[0].real <= 0:
-        raise MeasureError(
-            f"loop gain at {frequency[0]:.3g} Hz is {gain[0].real:.3g}{gain[0].imag:+.3g}j, "
-            "not positive: the feedback has the wrong sign or the probe is reversed")
-    if magnitude_db[0] <= 0:
+    if gain[0].real == 0:
+        raise MeasureError(f"loop gain at {frequency[0]:.3g} Hz is {gain[0].imag:+.3g}j, of no sign")
+    wrong_sign = gain[0].real < 0
+    if magnitude_db[0] <= 0 and not wrong_sign:
         raise MeasureError(f"loop gain at {frequency[0]:.3g} Hz is {magnitude_db[0]:.2f} dB, below unity")
+
+    # phase from DC, 0 deg for negative feedback and -180 deg (never +180) for positive
+    phase_deg = np.degrees(np.unwrap(np.angle(gain)))
+    anchor = -180.0 if wrong_sign else 0.0
+    phase_deg -= 360.0 * np.round((phase_deg[0] - anchor) / 360.0)
+
+    if magnitude_db[0] <= 0:
+        # positive feedback has driven the loop to a rail, where its gain is lost;
+        # the phase margin is the one at DC, on -180 deg, and the loop has none
+        return {
+            "pm_deg": 180.0 + phase_deg[0],
+            "ugf_hz": None,
+            "gm_db": -magnitude_db[0],
+            "dip_deg": 0.0,
+            "dc_gain_db": magnitude_db[0],
+            "wrong_sign": True,
+            "gm_at_top": False,
+            "top_hz": frequency[-1],
+        }
 
     def at(index, fraction, values):
         return values[index] + fraction * (values[index + 1] - values[index])
@@ -95,10 +112,11 @@ def margins(frequency, gain):
         crossing_hz = 10 ** at(index, fraction, log_frequency)
         phase = at(index, fraction, phase_deg)
         falling = magnitude_db[index + 1] < magnitude_db[index]
-        if falling and phase > 0:
+        if falling and phase > anchor:
             raise MeasureError(
-                f"phase is {phase:+.1f} deg (a lead) where the gain falls through unity at "
-                f"{crossing_hz:.4g} Hz, which no causal loop gives: check the sign of the phase data")
+                f"phase is {phase:+.1f} deg (a lead on {anchor:.0f} deg at DC) where the gain falls "
+                f"through unity at {crossing_hz:.4g} Hz, which no causal loop gives: "
+                "check the sign of the phase data")
         phase_margin = min(phase_margin, 180.0 + phase)
         if falling:
             unity_frequency = crossing_hz
@@ -114,15 +132,26 @@ def margins(frequency, gain):
         target = 360.0 * max(wrapped[index], wrapped[index + 1]) - 180.0
         fraction = (target - phase_deg[index]) / (phase_deg[index + 1] - phase_deg[index])
         gain_margin = min(gain_margin, -at(index, fraction, magnitude_db))
+    if wrong_sign:
+        gain_margin = min(gain_margin, -magnitude_db[0])
     top_of_sweep = math.isinf(gain_margin)
     if top_of_sweep:
         gain_margin = -magnitude_db[-1]
+
+    # nearest approach to an odd multiple of 180 deg while |T| is above unity, DC included
+    loop_phase = list(phase_deg[magnitude_db > 0.0])
+    loop_phase += [at(index, fraction, phase_deg) for index, fraction in unity]
+    loop_phase.append(anchor)
+    offset = np.mod(np.array(loop_phase) - 180.0, 360.0)
+    dip = float(np.min(np.minimum(offset, 360.0 - offset)))
 
     return {
         "pm_deg": phase_margin,
         "ugf_hz": unity_frequency,
         "gm_db": gain_margin,
+        "dip_deg": dip,
         "dc_gain_db": magnitude_db[0],
+        "wrong_sign": wrong_sign,
         "gm_at_top": top_of_sweep,
         "top_hz": frequency[-1],
     }
@@ -152,12 +181,18 @@ def main(argv=None):
         return 1
 
     print(f"DC loop gain {result['dc_gain_db']:.1f} dB at {frequency[0]:.3g} Hz")
+    if result["wrong_sign"]:
+        print("the loop gain at DC has the wrong sign, so the feedback is positive")
+    if result["ugf_hz"] is None:
+        print("the loop gain stays below unity, held at a rail: the phase margin printed is the one at DC")
     if result["gm_at_top"]:
         print(f"phase never reaches -180 deg up to {result['top_hz']:.3g} Hz, "
               "so the gain margin printed is the one at the top of the sweep")
     print(f"pm_deg = {result['pm_deg']:.3f}")
-    print(f"ugf_hz = {result['ugf_hz']:.6g}")
+    if result["ugf_hz"] is not None:
+        print(f"ugf_hz = {result['ugf_hz']:.6g}")
     print(f"gm_db = {result['gm_db']:.3f}")
+    print(f"dip_deg = {result['dip_deg']:.3f}")
     return 0
 
 

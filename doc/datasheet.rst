@@ -19,12 +19,15 @@ The loop is then closed through a soft start with the code held.
 The error amplifier is a resistively loaded NMOS pair that sets its own
 common mode, followed by a mirrored common-source second stage. A Miller
 capacitor Cc with its nulling resistor Rc runs from VOUT to A, the
-first-stage output that feeds the mirrored side, so that the second stage
-and the pass device act as one inverting gain. CB loads B to VSS, RZ in
-series with CZ makes GATE resistive above about 15 MHz, and the series
-resistance of the decoupling makes VOUT resistive at the crossover of the
-Miller loop. The analog blocks are hand-written SPICE subcircuits on the
-PDK's sg13_lv MOS, rppd resistors and cap_cmim capacitors. ldo_ea,
+first-stage output that feeds the mirrored side, so that the second
+stage and the pass device act as one inverting gain. CB loads B to VSS,
+RZ in series with CZ makes GATE resistive above about 15 MHz, and the
+series resistance of the decoupling makes VOUT resistive at the
+crossover of the Miller loop. A load-step boost compares VOUT with a
+0.25 us copy of itself and drives GATE up or down while the two differ,
+so that the pass device is not cut off when the load is released
+(section 6.7). The analog blocks are hand-written SPICE subcircuits on
+the PDK's sg13_lv MOS, rppd resistors and cap_cmim capacitors. ldo_ea,
 ldo_trim_dac and ldo_latch are drawn in Magic. The SAR is synthesisable
 SystemVerilog.
 
@@ -66,10 +69,10 @@ The blocks are listed in the table below.
        pull-up on SOFTB
    * - ldo_divider
      - schematic
-     - 20 rppd units, TAP after 18 of them from VSS
+     - 20 rppd units of 0.25 kOhm, TAP after 18 of them from VSS
    * - ldo_decap
      - schematic
-     - 20 pF of cap_cmim with about 50 Ohm of rppd in series
+     - 20 pF of cap_cmim with about 65 Ohm of rppd in series
    * - ldo_bias
      - schematic
      - diode for the 10 uA bench current, mirrored to the tail and the
@@ -84,6 +87,11 @@ The blocks are listed in the table below.
    * - ldo_calsw
      - schematic
      - INN to VREF while CAL is high and to TAP otherwise, HOLDB and SOFTB
+   * - ldo_boost
+     - schematic
+     - load-step boost: a weak-inversion pair compares VOUT with a
+       0.25 us copy of it and drives GATE up or down while they differ,
+       off in calibration and soft start
    * - larldo_sar
      - RTL
      - enable synchroniser, settling, 5-bit search and soft start
@@ -363,8 +371,8 @@ co-simulation (wake bench, ``make wake``). EN rises at 1 us, CAL falls at
 6.2 Supply rejection
 --------------------
 
-At 5 mA the rejection of VIN at 1 MHz is 40.7 dB at tt_27C_1v26 and
-31.5 dB at ss_105C_1v20, the worst corner (psrr bench, ``make
+At 5 mA the rejection of VIN at 1 MHz is 40.5 dB at tt_27C_1v26 and
+31.3 dB at ss_105C_1v20, the worst corner (psrr bench, ``make
 curve-psrr``).
 
 .. image:: psrr.png
@@ -373,25 +381,30 @@ curve-psrr``).
 -------------
 
 The loop is broken by a Tian probe on the GATE wire between ldo_ea and
-ldo_pass, which every loop passes. At tt_27C_1v26 the phase margin is
-55.2 degrees at 0.1 mA and 63.0 degrees at 5 mA, and at ss_m40C_1v20 it
-is 46.6 and 68.6 degrees (loop bench, ``make curve-loop``).
+ldo_pass, which every loop passes, with the load-step boost present and
+idle. At tt_27C_1v26 the phase margin is 60.8 degrees at 0.1 mA and 62.9
+degrees at 5 mA, and at ss_m40C_1v20 it is 52.8 and 69.2 degrees (loop
+bench, ``make curve-loop``). At 0.1 mA the phase comes within 32.2
+degrees of -180 at tt_27C_1v26 and 30.4 degrees at ss_m40C_1v20 where
+the loop gain is still above 0 dB (dip_deg).
 
 .. image:: loop.png
 
 6.4 Load steps
 --------------
 
-A step from 0.1 to 5 mA in 20 ns dips VOUT by 36.3 mV at tt_27C_1v26 and
-43.4 mV at ss_m40C_1v20, and the release raises it by 50.5 and 59.7 mV
-(step bench, ``make curve-step``). The second peak of the release is 0.37
-and 0.69 of the first at those corners, so the own row step_ring (at most
-0.25) is missed and stands on the pending list.
+A step from 0.1 to 5 mA in 20 ns dips VOUT by 31.0 mV at tt_27C_1v26 and
+38.2 mV at ss_m40C_1v20, and the release raises it by 39.7 and 40.8 mV
+(step bench, ``make curve-step``). The second peak of the release is 0.14
+and 0.17 of the first at those corners, within the own row step_ring (at
+most 0.25). The own rows step_undershoot and step_overshoot (at most
+40 mV) are missed at ss_m40C_1v20 (the rise) and ss_105C_1v20 (both),
+and stand on the pending list (section 6.7).
 
 .. image:: step.png
 
-Steps of 10% of the load in 2 ns at tt_27C_1v26 dip VOUT by 0.79 mV at
-0.1 mA and 8.6 mV at 5 mA, with a second peak of 0.10 and 0.008 of the
+Steps of 10% of the load in 2 ns at tt_27C_1v26 dip VOUT by 0.66 mV at
+0.1 mA and 8.6 mV at 5 mA, with a second peak of 0.035 and 0.007 of the
 first (step_small bench, ``make curve-step-small``).
 
 .. image:: step_small.png
@@ -399,8 +412,8 @@ first (step_small bench, ``make curve-step-small``).
 6.5 Output noise
 ----------------
 
-The output noise density at 1 MHz is 14.1 nV/rtHz at tt_27C_1v26 and
-17.9 nV/rtHz at ss_105C_1v20, both at 0.1 mA, with the 1 kOhm source of
+The output noise density at 1 MHz is 13.8 nV/rtHz at tt_27C_1v26 and
+17.5 nV/rtHz at ss_105C_1v20, both at 0.1 mA, with the 1 kOhm source of
 the reference included (noise bench, ``make curve-noise``). The bench runs
 .noise with the logic held static in the run state. The 2 MHz clock that
 keeps running past calibration is not simulated, so these figures are an
@@ -423,6 +436,82 @@ the one into code 16, where the four lower bits hand over to bit 4.
 
 .. image:: dac.png
 
+6.7 Load-step boost
+-------------------
+
+On a load release GATE must rise about 300 mV, and the amplifier alone
+drives it past its light-load level, which cuts the pass device off until
+GATE returns. ldo_boost, inside larldo_core, compares VOUT with a copy of
+itself through 125 kOhm and 2 pF (0.25 us) in a weak-inversion NMOS pair
+with a 16 uA tail. Each side faces a 10 uA PMOS source against its 8 uA,
+so the diode beside it conducts only the excess of a VOUT step. The rise
+side pulls GATE up through a PMOS of 24 times its diode, the dip side
+pulls it down through a mirror of 16 times. HOLDB and SOFTB turn the
+tail off and short the copy to VOUT, so the boost is off in calibration
+and soft start and starts from rest when the soft start ends.
+
+The table below gives the boost alone with GATE held at 0.6 V through
+1 kOhm and the pass device as its load, on steps of VOUT of 40 mV and of
+the supply of 60 mV, all on 20 ns edges (boost bench, ``signoff sim
+signoff/larldo.toml boost``, schematic). Each current is the mean over
+the first 100 ns after the edge, and the one at rest, signed, over the
+0.5 us before the first edge (negative pulls GATE down). The supply
+column gives the larger of the step up and the step down.
+
+.. list-table:: Boost currents on GATE, boost bench, schematic
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - at rest (uA)
+     - VOUT +40 mV, up (uA)
+     - VOUT -40 mV, down (uA)
+     - supply +-60 mV (uA)
+   * - tt_27C_1v26
+     - -0.026
+     - 13.43
+     - 15.64
+     - 0.143
+   * - ss_m40C_1v20
+     - 0.000
+     - 13.19
+     - 16.56
+     - 0.114
+   * - ss_105C_1v20
+     - -0.054
+     - 5.33
+     - 9.19
+     - 0.155
+   * - ff_m40C_1v32
+     - -0.014
+     - 25.50
+     - 23.22
+     - 0.145
+   * - ff_105C_1v32
+     - -0.769
+     - 16.46
+     - 17.85
+     - 1.304
+
+The curve below shows the large step at ss_m40C_1v20, where the release
+rang most without the boost, with the boost and in a copy of the tree
+with its instance taken out (step bench, ``make curve-boost``). The
+release rises by 55.8 mV and rings with a second peak of 0.55 of the
+first without the boost, and by 40.8 mV with a second peak of 0.17 with
+it. The dip of the load rise is 37.4 and 38.2 mV, because on a 20 ns edge
+VOUT first falls by the decap resistance times the load ramp, before the
+sense pair has passed its threshold.
+
+.. image:: boost.png
+
+The boost draws 18.7 uA from the supply at tt_27C_1v26 with no load (iq
+bench, 372.06 uA with it and 353.35 uA with its instance taken out), adds
+less than 0.05 nV/rtHz to the output noise at 1 MHz (noise bench, 17.46
+against 17.50 nV/rtHz at ss_105C_1v20, 0.1 mA), and costs 8.0 degrees of
+phase margin at ff_105C_1v32, 5 mA, where its diodes conduct most at rest
+(loop bench, 59.7 to 51.7 degrees). These runs had ldo_ea, ldo_trim_dac
+and ldo_latch extracted and are in doc/design_notes.rst, 1.9.
+
 7 Layout
 ========
 
@@ -441,9 +530,10 @@ PDK's device generators. The views below are rendered from the GDS that
 
 The calibration is swept over the input offset on the real-number model
 of the regulator, with the parameters of each corner taken from block
-runs of the model bench with ldo_ea, ldo_trim_dac and ldo_latch extracted.
-The model agrees with the transistors to within 0.02 mV at every corner
-(row model_agreement). The sweeps and their runs are described in the
+runs of the model bench with ldo_ea, ldo_trim_dac and ldo_latch extracted
+(run of 2026-12-25, with ldo_boost present in the transistor runs).
+The model agrees with the transistors to within 0.2 mV at every corner
+(row model_agreement, 0.19 mV at ff_105C_1v32). The sweeps and their runs are described in the
 design notes, section 9.
 
 8.1 Error after calibration
@@ -459,18 +549,18 @@ VOUT over the 1062 offsets inside it.
    ============  ===================  =================  =================  ===========
    Corner        DAC range (input)    Error at 5 mA      Error at 0.1 mA    Within 6 mV
    ============  ===================  =================  =================  ===========
-   tt_27C_1v26   -14.67 to +14.22 mV  -1.28 to -0.25 mV  +0.60 to +1.63 mV  100%
-   ss_m40C_1v20  -11.11 to +10.78 mV  -1.34 to -0.56 mV  +0.03 to +0.82 mV  100%
-   ss_105C_1v20  -17.35 to +16.82 mV  -2.94 to -1.72 mV  +0.08 to +1.30 mV  100%
-   ff_m40C_1v32  -12.57 to +12.20 mV  -0.21 to +0.68 mV  +1.09 to +1.98 mV  100%
-   ff_105C_1v32  -19.06 to +18.48 mV  -1.07 to +0.28 mV  +1.60 to +2.95 mV  100%
+   tt_27C_1v26   -14.67 to +14.22 mV  -1.30 to -0.27 mV  +0.46 to +1.50 mV  100%
+   ss_m40C_1v20  -11.11 to +10.78 mV  -1.36 to -0.57 mV  -0.05 to +0.74 mV  100%
+   ss_105C_1v20  -17.35 to +16.82 mV  -2.97 to -1.76 mV  -0.10 to +1.11 mV  100%
+   ff_m40C_1v32  -12.57 to +12.20 mV  -0.22 to +0.67 mV  +0.99 to +1.88 mV  100%
+   ff_105C_1v32  -19.06 to +18.48 mV  -1.10 to +0.25 mV  +1.36 to +2.71 mV  100%
    ============  ===================  =================  =================  ===========
 
 Every code found equals the code of a static search on the settled
 model, and the residual of the search lies within half a step of the
 offset that the code cancels in run. The error at VOUT carries the
-systematic error of the closed loop as well, -0.77 mV at 5 mA and
-+1.12 mV at 0.1 mA at tt_27C_1v26, so it is mostly of one sign at each
+systematic error of the closed loop as well, -0.79 mV at 5 mA and
++0.98 mV at 0.1 mA at tt_27C_1v26, so it is mostly of one sign at each
 load. Offsets past the range give code 00000 or 11111 and an error that
 grows with the offset. The figure below comes from the run of ``make
 sweep-cal`` on the model, with parameters from the block runs with
@@ -492,16 +582,16 @@ temperatures and both loads.
    ============  =============  ==================  ===================
    Corner        Held at        Worst error         Offsets within 6 mV
    ============  =============  ==================  ===================
-   tt_27C_1v26   -40 and 105 C  -5.80 mV            -14.65 to +14.21 mV
-   ss_m40C_1v20  105 C          -9.57 mV            -8.30 to +5.08 mV
-   ss_105C_1v20  -40 C          -8.22 mV            -11.77 to +13.29 mV
-   ff_m40C_1v32  105 C          +9.69 mV            -5.35 to +8.97 mV
-   ff_105C_1v32  -40 C          +8.93 mV            -15.37 to +10.97 mV
+   tt_27C_1v26   -40 and 105 C  -5.83 mV            -14.66 to +14.21 mV
+   ss_m40C_1v20  105 C          -9.61 mV            -8.30 to +5.08 mV
+   ss_105C_1v20  -40 C          -8.23 mV            -11.77 to +13.39 mV
+   ff_m40C_1v32  105 C          +9.45 mV            -6.17 to +8.97 mV
+   ff_105C_1v32  -40 C          +8.83 mV            -15.37 to +11.04 mV
    ============  =============  ==================  ===================
 
 A held code misses 6 mV at the far temperature for the larger offsets,
 because the DAC cancels a fixed current while gm1 changes with
-temperature. An input offset between -5.35 and +5.08 mV is held within
+temperature. An input offset between -6.17 and +5.08 mV is held within
 6 mV at every corner.
 
 8.3 Code against VIN
@@ -518,9 +608,9 @@ offsets at each VIN.
    ============  ============  ============  ============  ============  ============
    Corner        1.20 V        1.23 V        1.26 V        1.29 V        1.32 V
    ============  ============  ============  ============  ============  ============
-   tt_27C_1v26   15, -1.54 mV  15, -1.49 mV  15, +1.32 mV  15, +1.47 mV  15, +1.90 mV
-   ss_105C_1v20  15, -2.87 mV  15, -2.28 mV  15, -1.88 mV  15, +1.59 mV  15, +1.80 mV
-   ff_m40C_1v32  15, +1.21 mV  15, +1.35 mV  15, +1.71 mV  15, +1.80 mV  15, +1.82 mV
+   tt_27C_1v26   15, -1.57 mV  15, -1.51 mV  15, -1.19 mV  15, +1.34 mV  15, +1.78 mV
+   ss_105C_1v20  15, -2.91 mV  15, -2.31 mV  15, -1.91 mV  15, -1.57 mV  15, +1.64 mV
+   ff_m40C_1v32  15, +1.10 mV  15, +1.24 mV  15, +1.60 mV  15, +1.70 mV  15, +1.72 mV
    ============  ============  ============  ============  ============  ============
 
 The code moves by at most one step over the VIN range at any of the

@@ -214,9 +214,160 @@ bench.
 
 None comes near 0.25. With the changes of 2.5 (a 10 kOhm divider and a
 smaller mirror) the committed circuit gives 0.667 at this corner. The release is set by how far the pass device is
-cut off and how fast GATE returns, which a faster load-step path would
-address (a transient boost, outside this design). step_ring stays in
-signoff/pending with its worst figure.
+cut off and how fast GATE returns, which a faster load-step path
+addresses. step_ring stood in signoff/pending with its worst figure
+until the load-step boost of 1.9, with which it is met.
+
+1.8 Phase margin raised for the large-signal blocks
+---------------------------------------------------
+
+With the three drawn blocks extracted, the loop bench gave a phase margin
+of 46.6 degrees at ss_m40C_1v20 and 0.1 mA, and the phase came within
+16.6 degrees of -180 near 8 MHz at ff_m40C_1v32 and 0.1 mA, where the
+loop gain is still about 37 dB. A pass device near cut-off lowers the
+loop gain enough to put the crossover in that dip, which is what rang on
+the release of the large step (1.7). The margin was raised before any
+block was added on GATE or VOUT. The attempts below were run with the
+loop bench at all five corners on scratch copies, ldo_ea extracted
+unless marked (schematic ldo_ea runs differ from the extracted ones by
+about 4 degrees and are given only against each other). The dip is the
+nearest approach of the phase to -180 degrees where the loop gain is
+above 0 dB.
+
+.. table:: Attempts on the light-load phase margin, loop bench, no boost
+
+   ========================================  ===========  ==========  ==============
+   Change                                    worst PM     worst dip   note
+   ========================================  ===========  ==========  ==============
+   committed circuit (10 kOhm divider)       46.6 deg     16.6 deg    extracted
+   divider 5 kOhm (200 uA)                   50.4 deg     27.0 deg    extracted
+   and CZ 11.25 pF                           +0.5 deg     +4.5 deg    ldo_ea schematic
+   and RZ 4.5 kOhm, CZ 11.25 pF              +3.9 deg     +2.1 deg    ldo_ea schematic
+   and decap resistors l=2u (77 Ohm)         +8.3 deg     +1.0 deg    extracted
+   and decap resistors l=0.8u (31 Ohm)       -6.6 deg     -1.0 deg    extracted
+   and decap resistors l=1.7u (65 Ohm)       55.3 deg     27.5 deg    extracted
+   ========================================  ===========  ==========  ==============
+
+The smaller RZ with the larger CZ raised the margin, but on the large
+step it added 6 to 18 mV to the dip and the rise at every corner, because
+a 300 mV GATE swing then draws more current through RZ, and it would
+have changed the drawn amplifier. The decap resistance with the 5 kOhm
+divider is committed: 20 units of 0.25 kOhm (7/6.72 um, 47 um2 each) and
+four decap resistors of about 260 Ohm (2/1.7 um). The loop bench then
+gives 55.3 degrees at ss_m40C_1v20, 0.1 mA, 55.9 degrees at
+ff_m40C_1v32, 5 mA, a gain margin of at least 15.4 dB and a dip of at
+least 27.5 degrees (ff_m40C_1v32, 0.1 mA). The divider adds 100 uA to
+the quiescent current, and the gain margin at ff_m40C_1v32, 5 mA falls
+from 16.4 to 15.4 dB. The planted fault decap_esr_decimal follows the new
+length (l=17u in place of l=1.7u).
+
+1.9 Load-step boost
+-------------------
+
+On the release of the large step GATE must rise about 300 mV. The first
+stage slews it, RZ and CZ draw about 50 uA of the 75 uA of the second
+stage on that swing, GATE then passes its light-load level and cuts the
+pass device off, and VOUT rings with the crossover in the dip of 1.8.
+A boost must act only while VOUT is away from its level and be off at
+rest, so that the loop bench sees the amplifier as before. Each attempt
+below is a version of spice/ldo_boost.spice inside larldo_core, run with
+the step bench at all five corners and the loop bench at both loads, with
+the circuit of 1.8 and ldo_ea extracted.
+
+.. table:: Boost attempts, step and loop benches, worst over the five corners
+
+   =============================================  ==========  ==========  ========  ==========
+   Version                                        dip         rise        ring      worst PM
+   =============================================  ==========  ==========  ========  ==========
+   no boost (circuit of 1.8)                      47.4 mV     86.0 mV     0.551     55.3 deg
+   1. pair on VOUT and a 0.25 us copy, diode      35.1 mV     49.8 mV     0.265     20.6 deg
+      loads, threshold 1.125 times the side
+   2. as 1, current-source loads, threshold       48.8 mV     82.5 mV     0.547     50.1 deg
+      1.25 times, GATE driven from the loads
+   3. VOUT slope through 1 pF into two            49.2 mV     84.6 mV     0.542     50.7 deg
+      common-gate stages, 1.5 times thresholds                                      (0.1 mA)
+   4. replica of the pass device (1/40) that      49.3 mV     85.8 mV     0.500     49.4 deg
+      pulls GATE down below 100 uA in the pass                                      (0.1 mA)
+   5. as 1, threshold 1.25 times (committed)      47.4 mV     60.5 mV     0.171     51.7 deg
+   =============================================  ==========  ==========  ========  ==========
+
+Versions 1 to 4 were run with the decap resistors at l=1.3u (about
+50 Ohm for the whole decap); the row without a boost and version 5 with
+l=1.7u (65 Ohm), the committed value of 1.8. The ring of the row without
+a boost is at ss_m40C_1v20; the phase margins of versions 3 and 4 were
+read at 0.1 mA only.
+
+Version 1 sat in class AB at rest, with 3 to 8 uA in its GATE drivers,
+and its transconductance on GATE took the phase margin down to 20.6
+degrees. Versions 2 to 4 were off at rest but acted too late. A MOS pair
+in weak inversion moves its current by only e^(dV/nVT) for a VOUT error
+dV, so a threshold far enough from rest to be safe needs most of the
+20 ns edge before the drivers turn on, and in that time VOUT has
+already moved by the decap resistance times the load ramp. The committed
+version keeps the diodes of version 1 but gives each side 10 uA against
+its 8 uA, so the diodes carry only 0.07 to 0.17 uA at rest. At 11 uA the
+release ring came back to 0.49 at ss_m40C_1v20, and at 9 uA the drivers
+conducted at rest, so the margin is narrow by design and has not been
+run with mismatch.
+
+With the committed boost the large step gives a ring ratio of 0.136 to
+0.171 at every corner, and step_ring is met. The phase margin is 51.7
+degrees or more at every corner and both loads, the gain margin 15.2 dB
+or more, and the loop_dip figure 27.5 degrees or more. The boost costs
+8.0 degrees at ff_105C_1v32, 5 mA (59.7 to 51.7 degrees), where its
+diodes conduct most at rest, and 2.5 degrees at ss_m40C_1v20, 0.1 mA.
+It draws 18.7 uA at tt_27C_1v26 with no load (iq bench, 372.06 uA
+with the boost against 353.35 uA with its instance removed), and it
+moves the output noise at 1 MHz by less than 0.05 nV/rtHz (noise bench,
+17.46 against 17.50 nV/rtHz at ss_105C_1v20, 0.1 mA). The limit_cycle
+row holds every corner and load to at most 0.0004 mV peak to peak. The
+model, which has no boost, still agrees with the transistors to 0.19 mV
+at worst (ff_105C_1v32, against 0.019 mV before the boost; 8.1), and the
+cal and wake rows stay met, as the boost is off in calibration and soft
+start.
+
+The dip and the rise are met at tt_27C_1v26, ff_m40C_1v32 and
+ff_105C_1v32 and missed at the slow corners: 38.2 and 40.8 mV at
+ss_m40C_1v20, and 47.4 and 60.5 mV at ss_105C_1v20 (step bench, ldo_ea,
+ldo_trim_dac and ldo_latch extracted). The first 3 to 4 ns of a 20 ns
+edge set most of the dip: VOUT falls by the decap resistance times the
+load ramp until the loop answers, 25 to 35 mV at ss_105C_1v20, before
+any detector that is off at rest can turn on. step_undershoot and
+step_overshoot stand in signoff/pending with these figures after the
+five attempts above. A faster answer needs a sensor with gain ahead of
+its threshold (a preamplifier, within the 30 uA of the boost), or a
+lower decap resistance with the phase margin made up elsewhere.
+
+The boost bench (benches/boost.sp) runs ldo_boost alone with GATE held at
+0.6 V through 1 kOhm and the pass device as its load. A 40 mV VOUT step
+moves 5.3 to 25.5 uA into GATE and 9.2 to 23.2 uA out of it over the
+first 100 ns (ss_105C_1v20 the weakest), and a 60 mV supply step with
+VOUT held moves at most 1.3 uA (ff_105C_1v32). The planted fault was first
+aimed at the pull-down: XMDN at a tenth of its width left 1.5 to 13.0 uA
+of pull-down, because the gate of XMDN rises to make up for it, and no
+single limit both passed the circuit (9.2 uA at ss_105C_1v20) and failed
+the fault (13.0 uA at ff_m40C_1v32). The planted fault is therefore the
+other slip: the capacitor of the slow copy returned to VIN, which makes
+the boost act on a supply step with 12.4 to 36.9 uA, against the row
+boost_supply of at most 5 uA.
+
+1.10 Loop bench with a wrong-sign loop
+--------------------------------------
+
+With the planted fault ea_inputs_swapped the loop bench stopped with an
+error, because tian.py refused a return ratio of the wrong sign, so the
+fault gave no failed value. The faulty loop does not sit at its designed
+operating point: positive feedback drives VOUT to a rail, and the loop
+gain at DC is -97 to -207 dB. A .nodeset of the healthy operating point
+(VOUT, GATE and the amplifier's nodes) did not hold it there, because
+ngspice fell back to gmin stepping and found the rail.
+tian.py now takes the phase of a wrong-sign return ratio from -180
+degrees at DC, so its phase margin is negative, and gives a loop whose
+gain stays below unity with the wrong sign the margin at DC, which is
+about 0 degrees. With the fault the loop bench prints 0 to 1.0 degrees at
+every corner and both loads, and phase_margin fails. A return ratio of
+the right sign below unity at DC is still an error, as no loop is
+closed.
 
 2 Calibration
 =============
@@ -253,20 +404,22 @@ reached +6.35 mV at 105 C with the first sizes of the input pair.
 The input pair and its loads now have five times their first gate area,
 and the second stage is centred (2.5). ``make held-trim`` runs cal with 30
 mismatch samples at ss_m40C_1v20 and ff_105C_1v32. Its figures, from the
-schematic, are given in the table below.
+run of 2026-12-25 with ldo_ea, ldo_trim_dac and ldo_latch extracted, the
+5 kOhm divider and ldo_boost (1.8, 1.9), are given in the table below.
 
-.. table:: Held trim, 30 mismatch samples, schematic
+.. table:: Held trim, 30 mismatch samples, extracted core
 
    ==============  ===========================  =========================
    Corner          held_error_mv, nominal       held_error_mv, 30 samples
    ==============  ===========================  =========================
-   ss_m40C_1v20    -2.16                        -4.24 to +3.07
-   ff_105C_1v32    +1.79                        -1.57 to +2.62
+   ss_m40C_1v20    -1.97                        -4.32 to +2.42
+   ff_105C_1v32    +1.83                        -1.10 to +2.91
    ==============  ===========================  =========================
 
 Both stay inside 6 mV. The trimmed error at the corner itself (accuracy)
-is -1.69 to +1.55 mV at ss_m40C_1v20 and -3.35 to +4.09 mV at
-ff_105C_1v32 over the same samples.
+is -1.95 to +1.74 mV at ss_m40C_1v20 and -2.63 to +4.70 mV at
+ff_105C_1v32 over the same samples. ``make held-trim`` took 9.8 minutes
+of wall time.
 
 2.3 Search aborted at ss, -40 C
 -------------------------------
@@ -865,32 +1018,43 @@ at 105 C with the fast resistors and capacitors; and fast MOS at -40 C
 with the slow ones. The runs have no mismatch, and ldo_ea, ldo_trim_dac
 and ldo_latch are their extracted layouts (signoff prints "on the
 schematic" because the other blocks are schematics). The table below
-gives the worst figure of each run of 2026-12-25, over both loads where
-the bench has two.
+gives the worst figure of each run of 2026-12-25, made with the 5 kOhm
+divider, the 65 Ohm decap resistance and ldo_boost (1.8, 1.9), over
+both loads where the bench has two.
 
 .. table:: Crossing runs, extracted core, no mismatch
 
    =========================  ===============  ==============  ===================  ===================
    Row (bench)                ss_m40C_1v32     ff_105C_1v20    ss_105C_1v20_rcbcs   ff_m40C_1v32_rcwcs
    =========================  ===============  ==============  ===================  ===================
-   phase_margin (loop)        48.2 deg         57.0 deg        51.2 deg             57.5 deg
-   gain_margin (loop)         18.5 dB          21.4 dB         24.6 dB              15.3 dB
-   ring_decay (step_small)    0.173            0.104           0.159                0.070
-   headroom                   367.7 mV         563.2 mV        396.3 mV             512.0 mV
-   quiescent (iq)             197.2 uA         319.0 uA        247.2 uA             257.9 uA
+   phase_margin (loop)        54.1 deg         57.3 deg        57.0 deg             54.4 deg
+   gain_margin (loop)         16.8 dB          20.2 dB         23.7 dB              14.0 dB
+   loop_dip (loop)            26.9 deg         45.1 deg        38.5 deg             27.7 deg
+   ring_decay (step_small)    0.082            0.012           0.079                0.016
+   headroom                   364.5 mV         559.0 mV        391.5 mV             509.2 mV
+   quiescent (iq)             302.8 uA         447.4 uA        370.5 uA             366.1 uA
    latch_delay (latch)        29.5 ns          12.9 ns         13.9 ns              26.6 ns
    dac_step (dac)             0.867 mV         1.335 mV        1.266 mV             0.923 mV
    dac_range (dac)            12.88 mV         19.83 mV        18.83 mV             13.68 mV
    ea_gain (ea)               48.0 dB          40.5 dB         41.4 dB              47.2 dB
+   boost_pull_up (boost)      16.8 uA          15.2 uA         4.65 uA              27.4 uA
+   boost_pull_down (boost)    19.0 uA          17.1 uA         6.75 uA              27.9 uA
+   boost_supply (boost)       0.12 uA          1.14 uA         0.16 uA              0.20 uA
    wake                       12.26 us         12.25 us        12.26 us             12.26 us
-   function (wake)            +1.07 mV         +1.82 mV        -2.26 mV             +1.64 mV
+   function (wake)            +1.01 mV         +1.89 mV        -2.29 mV             +1.57 mV
    =========================  ===============  ==============  ===================  ===================
 
-Every row is met at every crossing, so no block needed mending and no
-crossing became a row of its own. The lowest gain margin, 15.3 dB with
-the fast MOS and the slow resistors and capacitors at 5 mA, is 1.1 dB
-under the 16.4 dB of ff_m40C_1v32 and keeps 5.3 dB above the 10 dB row.
-The latch and the loop are slowest at ss_m40C_1v32, as at ss_m40C_1v20.
+Every row of the specification and every binding own row is met at every
+crossing, so no block needed mending and no crossing became a row of its
+own. The stretch row loop_dip misses 30 deg at the two cold crossings at
+0.1 mA, 26.9 deg at ss_m40C_1v32 against 27.5 deg at ff_m40C_1v32, as it
+does at the corners (1.8). The lowest gain margin, 14.0 dB with the fast
+MOS and the slow resistors and capacitors at 5 mA, is 1.2 dB under the
+15.2 dB of ff_m40C_1v32 and keeps 4.0 dB above the 10 dB row. The boost's
+least currents, 4.65 and 6.75 uA at ss_105C_1v20_rcbcs, keep above the
+2.5 and 4.5 uA rows. The latch and the loop are slowest at ss_m40C_1v32,
+as at ss_m40C_1v20. ``make crossings`` took 11.8 minutes of wall time
+with two jobs at a time.
 
 7.2 EN low in the search
 ------------------------
@@ -899,8 +1063,9 @@ benches/wake_retoggle.sp raises EN at 1 us, takes it low at 6.6 us, in
 the middle of the trim search, and raises it again at 8 us. wake_measure.py
 counts from the last rising edge of EN and fails when EN is low at the
 end. At tt_27C_1v26 a whole new wake follows: READY at 12.26 us after the
-last edge at both loads and VOUT within -0.55 to +1.34 mV of 1.000 V
-(rows retoggle_wake and retoggle_function, met).
+last edge at both loads and VOUT within -0.56 to +1.22 mV of 1.000 V
+(rows retoggle_wake and retoggle_function, met, run of 2026-12-25 with
+the boost).
 
 7.3 Offset past the DAC range
 -----------------------------
@@ -914,16 +1079,18 @@ That case is replaced. cal.py now reads an optional corner parameter,
 inp_vt_shift, and after each reset of its deck alters the threshold
 (delvto) of every kit NMOS of ldo_ea whose gate is INP, 18 devices in
 the extracted layout. A shift of 20 mV is about three times the range of
-7.2 mV at the amplifier input at tt_27C_1v26. The cases are listed
-below, and their accuracy rows miss as they must.
+7.2 mV at the amplifier input at tt_27C_1v26. The cases, from the
+``make crossings`` run of 2026-12-25 with ldo_ea, ldo_trim_dac and
+ldo_latch extracted, are listed below, and their accuracy rows miss as
+they must.
 
 .. table:: Calibration with an offset past the DAC range, tt_27C_1v26
 
    ============  =====  =============  ============  ============
    INP shift     code   untrimmed      trimmed       held
    ============  =====  =============  ============  ============
-   +20 mV        00000  -24.00 mV      -7.88 mV      -10.35 mV
-   -20 mV        11111  +23.01 mV      +7.21 mV      +10.16 mV
+   +20 mV        00000  -23.93 mV      -7.81 mV      -10.27 mV
+   -20 mV        11111  +22.98 mV      +7.17 mV      +10.15 mV
    ============  =====  =============  ============  ============
 
 Every bit of each search went the same way, the static search on .op
@@ -997,26 +1164,33 @@ are listed below.
    ==============================  ====================================================
 
 The table below gives the runs of ``signoff sim signoff/larldo.toml
-model --corner NAME`` with ldo_ea, ldo_trim_dac and ldo_latch extracted
-and the other blocks as schematics, no mismatch. The error is settled
-VOUT less 1.000 V, from the model and from the transistors.
+model --corner NAME`` made by ``make sweep-cal`` on 2026-12-25, with
+ldo_ea, ldo_trim_dac and ldo_latch extracted, the other blocks as
+schematics, ldo_boost present and no mismatch. The error is settled VOUT
+less 1.000 V, from the model and from the transistors.
 
 .. table:: Model against transistors at 5 mA, extracted core
 
-   ==============  ===========  ===========  ===========  ============  ========
-   Corner          Codes        Model error  Transistors  vout_diff_mv  Bench
-   ==============  ===========  ===========  ===========  ============  ========
-   tt_27C_1v26     15 and 15    -0.559 mV    -0.551 mV    0.008         126 s
-   ss_m40C_1v20    15 and 15    -0.802 mV    -0.795 mV    0.006         99 s
-   ss_105C_1v20    15 and 15    -2.078 mV    -2.097 mV    0.019         117 s
-   ff_m40C_1v32    15 and 15    +0.406 mV    +0.420 mV    0.013         123 s
-   ff_105C_1v32    15 and 15    -0.119 mV    -0.109 mV    0.009         104 s
-   ==============  ===========  ===========  ===========  ============  ========
+   ==============  ===========  ===========  ===========  ============
+   Corner          Codes        Model error  Transistors  vout_diff_mv
+   ==============  ===========  ===========  ===========  ============
+   tt_27C_1v26     15 and 15    -0.580 mV    -0.560 mV    0.020
+   ss_m40C_1v20    15 and 15    -0.818 mV    -0.803 mV    0.015
+   ss_105C_1v20    15 and 15    -2.117 mV    -2.126 mV    0.009
+   ff_m40C_1v32    15 and 15    +0.391 mV    +0.417 mV    0.025
+   ff_105C_1v32    15 and 15    -0.148 mV    +0.044 mV    0.192
+   ==============  ===========  ===========  ===========  ============
 
-The agreement row (2 mV) holds with a margin of a hundred times at every
-corner. The own row model_error holds the model's error to 6 mV. The
-block runs and the model take about 33 s of each bench, and the
-transistor run the rest.
+The agreement row (2 mV) holds with a margin of ten times at every
+corner. Before the boost (1.9) the five corners gave 0.006 to 0.019 mV.
+The model has no boost, and at ff_105C_1v32 the boost's diodes conduct
+most at rest and draw 0.77 uA from GATE (boost bench), which the
+amplifier must make up with a shift of its input. That is the likely
+cause of the 0.19 mV; the model bench was not run without the boost at
+that corner. The own row model_error holds the model's error
+to 6 mV. In a run before 1.8 a bench took 99 to 126 s, of which the
+block runs and the model took about 33 s and the transistor run the
+rest.
 
 8.2 SAR not loaded in the transistor run
 ----------------------------------------
@@ -1095,7 +1269,7 @@ of 0.1 ns.
 The parameters come from the model bench (``signoff sim
 signoff/larldo.toml model --corner NAME``) at each corner, with ldo_ea,
 ldo_trim_dac and ldo_latch extracted and the other blocks as schematics.
-Every corner met model_agreement (0.006 to 0.019 mV) and model_error in
+Every corner met model_agreement (0.009 to 0.192 mV) and model_error in
 those runs. For other temperatures and VIN, benches/model_at.py repeats
 the block runs of the bench from a corner's run folder, with the corner's
 header copied and its .temp and vdd lines changed, so the process, the
@@ -1115,6 +1289,9 @@ bench. The three targets and the runs they make are listed below.
 
 Each target also writes a text summary beside its table (cal.txt,
 held.txt, vin.txt), and ``make sweep-cal`` draws doc/cal_sweep.png.
+The figures of 9.2 to 9.4 come from one run of the three targets on
+2026-12-25, with the 5 kOhm divider, the 65 Ohm decap resistance and
+ldo_boost (1.8, 1.9).
 
 9.2 Calibration over the DAC range
 ----------------------------------
@@ -1132,15 +1309,15 @@ offsets inside the range.
    ============  ===================  ========  =================  =================  ===========
    Corner        Range (input)        Step      Error at 5 mA      Error at 0.1 mA    Within 6 mV
    ============  ===================  ========  =================  =================  ===========
-   tt_27C_1v26   -14.67 to +14.22 mV  0.932 mV  -1.28 to -0.25 mV  +0.60 to +1.63 mV  100%
-   ss_m40C_1v20  -11.11 to +10.78 mV  0.706 mV  -1.34 to -0.56 mV  +0.03 to +0.82 mV  100%
-   ss_105C_1v20  -17.35 to +16.82 mV  1.102 mV  -2.94 to -1.72 mV  +0.08 to +1.30 mV  100%
-   ff_m40C_1v32  -12.57 to +12.20 mV  0.799 mV  -0.21 to +0.68 mV  +1.09 to +1.98 mV  100%
-   ff_105C_1v32  -19.06 to +18.48 mV  1.211 mV  -1.07 to +0.28 mV  +1.60 to +2.95 mV  100%
+   tt_27C_1v26   -14.67 to +14.22 mV  0.932 mV  -1.30 to -0.27 mV  +0.46 to +1.50 mV  100%
+   ss_m40C_1v20  -11.11 to +10.78 mV  0.706 mV  -1.36 to -0.57 mV  -0.05 to +0.74 mV  100%
+   ss_105C_1v20  -17.35 to +16.82 mV  1.102 mV  -2.97 to -1.76 mV  -0.10 to +1.11 mV  100%
+   ff_m40C_1v32  -12.57 to +12.20 mV  0.799 mV  -0.22 to +0.67 mV  +0.99 to +1.88 mV  100%
+   ff_105C_1v32  -19.06 to +18.48 mV  1.211 mV  -1.10 to +0.25 mV  +1.36 to +2.71 mV  100%
    ============  ===================  ========  =================  =================  ===========
 
 Every offset inside the range meets the 6 mV of the specification at
-both loads, and the worst error is -2.94 mV (ss_105C_1v20, 5 mA). Every
+both loads, and the worst error is -2.97 mV (ss_105C_1v20, 5 mA). Every
 one of the 6000 codes equals the code of a static search on the model's
 settled A - B with the latch threshold included, so no code misses, and
 READY rose 12.25 us after EN at every point.
@@ -1150,13 +1327,13 @@ found code cancels in run (CAL low), lies between -0.51 and +0.51 of a
 step at every corner. The half unit thus centres the quantisation error
 as review row R4 asks. The error at VOUT is still one-sided at most
 corners: it is negative at 5 mA at tt_27C_1v26, ss_m40C_1v20 and
-ss_105C_1v20, and positive at 0.1 mA at every corner. The share of
-positive errors at 5 mA is 76.5% at ff_m40C_1v32 and 20.3% at
-ff_105C_1v32. The cause is the systematic error of the closed loop, not
+ss_105C_1v20, and positive at 0.1 mA at tt_27C_1v26 and at both fast
+corners. The share of positive errors at 5 mA is 74.4% at ff_m40C_1v32
+and 18.3% at ff_105C_1v32. The cause is the systematic error of the closed loop, not
 the search. The search balances A and B with the pass device held off,
-while in run the amplifier needs an input of vin_full (-0.69 mV at
-tt_27C_1v26) to hold GATE at the 5 mA level and vin_light (+1.01 mV) at
-0.1 mA. Referred to VOUT these are -0.77 and +1.12 mV, larger than the
+while in run the amplifier needs an input of vin_full (-0.71 mV at
+tt_27C_1v26) to hold GATE at the 5 mA level and vin_light (+0.89 mV) at
+0.1 mA. Referred to VOUT these are -0.79 and +0.98 mV, larger than the
 half step of 0.52 mV, so the centred residual sits on a shifted centre.
 The same error is seen on transistors in the cal bench (2.1).
 
@@ -1167,8 +1344,8 @@ range and its first step, up to the search balance of code 1, and code
 lower than the balances, because the latch threshold of about +0.25 mV
 at A - B moves every search threshold by that much at the input. Past
 the ends the error grows with the offset over the divider ratio. Two
-steps past the ends it reaches -5.34 mV at ss_105C_1v20 (5 mA) and
-+4.31 mV at ff_105C_1v32 (0.1 mA).
+steps past the ends it reaches -5.38 mV at ss_105C_1v20 (5 mA) and
++4.08 mV at ff_105C_1v32 (0.1 mA).
 
 .. table:: Offsets that give the end codes, model
 
@@ -1206,22 +1383,22 @@ offsets inside the DAC range and the share of them within 6 mV.
    ============  =======  =================  ======  =================  ======
    Corner        Held at  Error at 5 mA      Within  Error at 0.1 mA    Within
    ============  =======  =================  ======  =================  ======
-   tt_27C_1v26   -40 C    -3.86 to +3.00 mV  100%    -2.53 to +4.33 mV  100%
-                 105 C    -5.80 to +3.02 mV  100%    -3.08 to +5.74 mV  100%
-   ss_m40C_1v20  27 C     -4.83 to +1.83 mV  100%    -2.87 to +3.79 mV  100%
-                 105 C    -9.57 to +4.73 mV  78.0%   -6.56 to +7.75 mV  88.0%
-   ss_105C_1v20  -40 C    -8.22 to +6.10 mV  86.0%   -6.84 to +7.48 mV  88.5%
-                 27 C     -5.82 to +2.79 mV  100%    -3.86 to +4.75 mV  100%
-   ff_m40C_1v32  27 C     -3.59 to +3.51 mV  100%    -1.75 to +5.34 mV  100%
-                 105 C    -8.02 to +7.02 mV  84.8%   -5.35 to +9.69 mV  75.5%
-   ff_105C_1v32  -40 C    -7.37 to +7.63 mV  84.6%   -6.07 to +8.93 mV  82.1%
-                 27 C     -4.54 to +4.44 mV  100%    -2.70 to +6.27 mV  99.2%
+   tt_27C_1v26   -40 C    -3.88 to +2.99 mV  100%    -2.62 to +4.25 mV  100%
+                 105 C    -5.83 to +2.99 mV  100%    -3.29 to +5.53 mV  100%
+   ss_m40C_1v20  27 C     -4.86 to +1.80 mV  100%    -2.99 to +3.67 mV  100%
+                 105 C    -9.61 to +4.69 mV  77.7%   -6.74 to +7.56 mV  88.4%
+   ss_105C_1v20  -40 C    -8.23 to +6.09 mV  85.9%   -6.92 to +7.40 mV  88.4%
+                 27 C     -5.84 to +2.76 mV  100%    -3.98 to +4.63 mV  100%
+   ff_m40C_1v32  27 C     -3.61 to +3.49 mV  100%    -1.90 to +5.19 mV  100%
+                 105 C    -8.05 to +6.99 mV  84.7%   -5.59 to +9.45 mV  77.2%
+   ff_105C_1v32  -40 C    -7.39 to +7.61 mV  84.7%   -6.17 to +8.83 mV  82.5%
+                 27 C     -4.56 to +4.42 mV  100%    -2.85 to +6.12 mV  99.6%
    ============  =======  =================  ======  =================  ======
 
 The held code misses the 6 mV of the specification at the far end of the
 temperature range for the larger offsets at every corner but
-tt_27C_1v26. The worst errors are -9.57 mV (ss_m40C_1v20 held at 105 C,
-5 mA) and +9.69 mV (ff_m40C_1v32 held at 105 C, 0.1 mA). This is a
+tt_27C_1v26. The worst errors are -9.61 mV (ss_m40C_1v20 held at 105 C,
+5 mA) and +9.45 mV (ff_m40C_1v32 held at 105 C, 0.1 mA). This is a
 result of the design, not of the sweep. The DAC cancels an offset with a
 fixed current, worth I/gm1 at the input, and gm1 changes with
 temperature, so the cancelled offset grows or shrinks in proportion to
@@ -1236,18 +1413,18 @@ zero.
    ============  =====================================
    Corner        Offsets
    ============  =====================================
-   tt_27C_1v26   -14.65 to +14.21 mV (the whole range)
+   tt_27C_1v26   -14.66 to +14.21 mV (the whole range)
    ss_m40C_1v20  -8.30 to +5.08 mV
-   ss_105C_1v20  -11.77 to +13.29 mV
-   ff_m40C_1v32  -5.35 to +8.97 mV
-   ff_105C_1v32  -15.37 to +10.97 mV
+   ss_105C_1v20  -11.77 to +13.39 mV
+   ff_m40C_1v32  -6.17 to +8.97 mV
+   ff_105C_1v32  -15.37 to +11.04 mV
    ============  =====================================
 
-An input offset between -5.35 and +5.08 mV is therefore held within
+An input offset between -6.17 and +5.08 mV is therefore held within
 6 mV over the temperature range at every corner. The 30 mismatch
-samples of the cal bench give untrimmed errors of -4.91 to +3.85 mV at
-VOUT, about -4.4 to +3.5 mV at the input, inside that span, and their
-held_trim rows are met (2.2). Offsets larger than about 5 mV would need a
+samples of the cal bench at tt_27C_1v26 and of ``make held-trim`` give
+untrimmed errors of -4.04 to +4.01 mV at VOUT, about -3.6 to +3.6 mV at
+the input, inside that span, and their held_trim rows are met (2.2). Offsets larger than about 5 mV would need a
 trim current that tracks gm1, as review row R17 names. Temperatures between
 the three were not run.
 
@@ -1267,24 +1444,24 @@ range.
    ============  ======  ================  ================  ================
    Corner        Offset  1.20 V            1.26 V            1.32 V
    ============  ======  ================  ================  ================
-   tt_27C_1v26   -8 mV   6, -0.86, +1.21   7, -1.13, +0.75   7, -0.49, +1.26
-                 0 mV    15, -1.08, +0.99  15, -0.56, +1.32  15, -0.14, +1.62
-                 +8 mV   24, -1.15, +0.92  24, -0.89, +0.99  24, -0.72, +1.04
-   ss_105C_1v20  -8 mV   8, -2.35, +0.66   8, -1.30, +1.23   8, -0.53, +1.80
-                 0 mV    15, -2.08, +0.94  15, -1.24, +1.30  15, -0.69, +1.65
-                 +8 mV   23, -2.87, +0.15  22, -1.02, +1.52  22, -0.69, +1.65
-   ff_m40C_1v32  -8 mV   5, -0.74, +0.76   5, -0.12, +1.27   5, +0.43, +1.73
-                 0 mV    15, -0.29, +1.21  15, +0.09, +1.48  15, +0.41, +1.71
-                 +8 mV   26, -0.57, +0.94  26, -0.45, +0.93  25, +0.50, +1.79
+   tt_27C_1v26   -8 mV   6, -0.89, +1.07   7, -1.16, +0.61   7, -0.51, +1.13
+                 0 mV    15, -1.10, +0.85  15, -0.58, +1.19  15, -0.15, +1.49
+                 +8 mV   24, -1.17, +0.78  24, -0.91, +0.86  24, -0.73, +0.91
+   ss_105C_1v20  -8 mV   8, -2.39, +0.48   8, -1.33, +1.07   8, -0.55, +1.64
+                 0 mV    15, -2.12, +0.76  15, -1.27, +1.13  15, -0.71, +1.49
+                 +8 mV   23, -2.91, -0.04  22, -1.04, +1.35  22, -0.71, +1.49
+   ff_m40C_1v32  -8 mV   5, -0.76, +0.65   5, -0.13, +1.17   5, +0.42, +1.63
+                 0 mV    15, -0.31, +1.10  15, +0.07, +1.37  15, +0.39, +1.60
+                 +8 mV   26, -0.59, +0.83  26, -0.47, +0.83  25, +0.48, +1.69
    ============  ======  ================  ================  ================
 
 The code moves by at most one step over the VIN range at any offset,
-and the worst error of the 75 points is -2.87 mV at 5 mA and +1.90 mV at
+and the worst error of the 75 points is -2.91 mV at 5 mA and +1.78 mV at
 0.1 mA. VIN shifts the systematic error by about 1 mV from 1.20 to
-1.32 V at 5 mA (-1.08 to -0.14 mV at tt_27C_1v26 with no offset),
-because the GATE level that carries 5 mA follows VIN (0.454 to 0.605 V at
+1.32 V at 5 mA (-1.10 to -0.15 mV at tt_27C_1v26 with no offset),
+because the GATE level that carries 5 mA follows VIN (0.450 to 0.602 V at
 tt_27C_1v26), and with it the input level that holds GATE there
-(vin_full, -1.15 to -0.32 mV). The full table is build/sweeps/vin/vin.txt.
+(vin_full, -1.17 to -0.33 mV). The full table is build/sweeps/vin/vin.txt.
 
 9.5 Run times
 -------------
@@ -1306,7 +1483,10 @@ given below.
 The model bench takes about 100 s a corner, most of it in the transistor
 run, and the block runs of benches/model_at.py about 40 s each. A point
 of the calibration sweep takes about 0.15 s of Icarus time for 19 us of
-simulated time, and a held point about a third of that.
+simulated time, and a held point about a third of that. The times in the
+table are from an earlier run. The run of 2026-12-25 behind 9.2 to 9.4
+made the three targets in one ``make`` call, with two jobs, in 30.6
+minutes of wall time.
 
 10 SAR bench and results tables
 ===============================

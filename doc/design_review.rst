@@ -69,7 +69,7 @@ all five corners, unless a row says otherwise.
      - Soft start of 8 cycles with a weak pull-up on GATE
      - wake, both loads, every corner, first circuit: overshoot 7.9 to
        10.5 mV at 0.1 mA and at most 20.3 mV at 5 mA. With the circuit of
-       section 3, ss_m40C_1v20 gives 37.1 mV at 0.1 mA and 29.0 mV at
+       section 4, ss_m40C_1v20 gives 37.1 mV at 0.1 mA and 29.0 mV at
        5 mA. The specification sets no limit on it, so it is printed
        only.
    * - R6
@@ -128,7 +128,8 @@ entered below with its run.
        (doc/design_notes.rst, 2.2)
      - cal, own rows held_trim and held_trim_mismatch. After R17 the
        held error stays inside 6 mV on 30 samples at ss_m40C_1v20 and
-       ff_105C_1v32 (worst -4.24 mV). Met.
+       ff_105C_1v32 (worst -4.32 mV, run of 2026-12-25 with the
+       boost). Met.
    * - R12
      - A 0.1 to 5 mA step is too large to show the damping of the Miller
        loop
@@ -153,7 +154,7 @@ entered below with its run.
 The changes made for R8 and R12 were reviewed again in the same way.
 Cases R14 to R19 were raised against them, and each held. Their runs are
 ``signoff sim signoff/larldo.toml BENCH --corner NAME`` on the schematic,
-one bench at one corner, with the circuit of section 3.
+one bench at one corner, with the circuit of section 4 as it stood then.
 
 .. list-table:: Findings R14 to R19
    :header-rows: 1
@@ -199,8 +200,9 @@ one bench at one corner, with the circuit of section 3.
      - Five times the gate area of M1 to M4, and M7, M8 at 1/0.5 um with
        a 10 kOhm divider, which centres D7 in the GATE range
        (doc/design_notes.rst, 2.2 and 2.5)
-     - ``make held-trim``, 30 samples: held error -4.24 to +3.07 mV at
-       ss_m40C_1v20 and -1.57 to +2.62 mV at ff_105C_1v32. Met
+     - ``make held-trim``, 30 samples: held error -4.32 to +2.42 mV at
+       ss_m40C_1v20 and -1.10 to +2.91 mV at ff_105C_1v32 (run of
+       2026-12-25, 5 kOhm divider and boost). Met
    * - R18
      - The soft-start pull-up (0.5/1.5 um) gives about 10 to 20 uA, not
        the 80 uA written beside it
@@ -216,11 +218,77 @@ one bench at one corner, with the circuit of section 3.
      - Wider INN switch (ldo_calsw M6 20/0.13 um) and larger loads M3, M4
      - noise at ss_105C_1v20: 18.1 nV/rtHz at 0.1 mA. noise_stretch met
 
-3 Changes to the architecture
+3 Findings on the large-signal plan
+===================================
+
+The plan for the large-signal modes was reviewed in a third round, by
+reading, hand calculation and runs of the landed circuit. R20, R21, R22
+and R24 are covered below. R23 and R25 belong to the current limit and
+R26 to the top-level layout, which are not built yet, and have no run.
+The runs are ``signoff run signoff/larldo.toml`` at all five corners
+with ldo_ea, ldo_trim_dac and ldo_latch extracted and the other blocks
+from their schematics, unless a row says otherwise.
+
+.. list-table:: Findings R20 to R24
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R20
+     - With ldo_ea's pair swapped (planted fault ea_inputs_swapped) the
+       return ratio has the wrong sign and tian.py stopped with an
+       error, which is no failed value
+     - Margin
+     - tian.py takes the phase from -180 deg at DC for a wrong-sign
+       return ratio, so its phase margin is negative. A loop that
+       positive feedback has driven to a rail, with its gain below
+       unity at DC, is given the margin at DC, about 0 deg. Known-answer
+       tests of both cases in tests/test_tian.py
+     - faults check: with the fault the loop sits at a rail (loop gain
+       -97 to -207 dB at DC) and phase_margin reads 0 to 1.0 deg at all
+       ten runs. Caught at every corner
+   * - R21
+     - At 0.1 mA the phase came within 16.6 deg of -180 near 8 MHz with
+       37 dB of loop gain, and the 5 to 0.1 mA release cut the pass
+       device off and rang with a ratio of 0.69 (ss_m40C_1v20)
+     - Blocks
+     - loop.dip_deg printed by tian.py (stretch row loop_dip, 30 deg).
+       Divider 5 kOhm and decap resistance about 65 Ohm (R22). Load-step
+       boost ldo_boost (doc/design_notes.rst, 1.8 and 1.9)
+     - loop: dip 27.5 deg or more, the stretch row missed at
+       ff_m40C_1v32, 0.1 mA. step: ring ratio 0.136 to 0.171, step_ring
+       met. Dip and rise of the large step 47.4 and 60.5 mV at
+       ss_105C_1v20 against the own rows of 40 mV (pending)
+   * - R22
+     - Phase margin 46.6 deg at ss_m40C_1v20, 0.1 mA, with no room for
+       the coupling of the new blocks to GATE
+     - Blocks
+     - Divider 10 to 5 kOhm (200 uA through the pass device at no load)
+       and the decap resistors at l=1.7u (about 65 Ohm in all), then the
+       boost added and read idle (doc/design_notes.rst, 1.8)
+     - loop at every corner and both loads: 55.3 deg or more without
+       the boost, 51.7 deg or more with it (ff_105C_1v32, 5 mA); gain
+       margin 15.2 dB or more. Met
+   * - R24
+     - Blocks placed at the larldo_analog level would be outside the
+       loop bench, which opens the GATE wire between larldo_core and
+       ldo_pass
+     - Blocks
+     - ldo_boost is placed in larldo_core, so its GATE drivers sit on
+       the amplifier's side of the break and its sense pair on VOUT
+     - loop at every corner and both loads with the boost present: its
+       idle transconductance costs 8.0 deg at ff_105C_1v32, 5 mA, which
+       the bench reads. Met
+
+4 Changes to the architecture
 =============================
 
 The amplifier and the output network differ from the plan in the ways
-listed below. R14 to R19 above cover them.
+listed below. R14 to R22 above cover them.
 
 .. list-table:: Changes to the plan
    :header-rows: 1
@@ -237,15 +305,17 @@ listed below. R14 to R19 above cover them.
      - GATE is made resistive above about 15 MHz, so only VOUT
        integrates inside the Miller loop (R15)
      - loop, step_small at every corner
-   * - About 50 Ohm of rppd in series with the 20 pF decap
-     - VOUT is resistive at the Miller loop's crossover (R15)
+   * - About 65 Ohm of rppd in series with the 20 pF decap
+     - VOUT is resistive at the Miller loop's crossover (R15), and the
+       light-load phase margin is raised (R22)
      - loop at every corner, the planted fault decap_esr_decimal
    * - Rc 0.28 kOhm, M5 and M6 at 26/0.13 um
      - Poles at A and in the mirror above the Miller loop's crossover
      - loop at ff_m40C_1v32, 5 mA
-   * - M7 and M8 at 1/0.5 um, divider 10 kOhm
-     - D7 in the middle of the GATE range for the trimmed accuracy, and
-       0.2 mA or more in the pass device for phase at light load (R17)
+   * - M7 and M8 at 1/0.5 um, divider 5 kOhm
+     - D7 in the middle of the GATE range for the trimmed accuracy (R17),
+       and 0.2 mA in the pass device at no load for phase at light load
+       (R22)
      - cal at every corner, held-trim record, loop
    * - Input pair 90/1.1 um, loads 45/0.56 um
      - Offset sigma for the held trim (R17)
@@ -253,3 +323,8 @@ listed below. R14 to R19 above cover them.
    * - Loop bench broken on the GATE wire, own row gain_margin
      - A break at SENSE hides the Miller loop (R14)
      - loop at every corner
+   * - Load-step boost ldo_boost in larldo_core
+     - Keeps the pass device out of cut-off on a load release (R21), off
+       in calibration and soft start, inside the loop bench (R24)
+     - step, loop, ripple and boost at every corner, the planted fault
+       boost_cap_to_vin

@@ -10,9 +10,9 @@ XC1  VOUT N1   cap_cmim  w=57.7u  l=57.7u       $ 1.5 fF/um2, 3330 um2 each
 XC2  VOUT N2   cap_cmim  w=57.7u  l=57.7u
 XC3  VOUT N3   cap_cmim  w=57.7u  l=57.7u
 XC4  VOUT N4   cap_cmim  w=57.7u  l=57.7u
-XR1  N1   VSS  VSS  rppd  w=2u  l=1.3u  b=0      $ about 200 Ohm, 50 Ohm for all four
-XR2  N2   VSS  VSS  rppd  w=2u  l=1.3u  b=0
-XR3  N3   VSS  VSS  rppd  w=2u  l=1.3u  b=0
-XR4  N4   VSS  VSS  rppd  w=2u  l=1.3u  b=0
+XR1  N1   VSS  VSS  rppd  w=2u  l=1.7u  b=0      $ about 260 Ohm, 65 Ohm for all four
+XR2  N2   VSS  VSS  rppd  w=2u  l=1.7u  b=0
+XR3  N3   VSS  VSS  rppd  w=2u  l=1.7u  b=0
+XR4  N4   VSS  VSS  rppd  w=2u  l=1.7u  b=0
 
 .ends ldo_decap

@@ -130,6 +130,52 @@ def test_three_pole_gain_margin():
     assert not result["gm_at_top"]
 
 
+def test_phase_dip_of_conditional_loop(tmp_path):
+    # two low poles take the phase near -180 deg, a zero lifts it before unity
+    dc_gain, poles, zero = 1e6, [10.0, 100.0, 1e7], 1e4
+    def loop(frequency):
+        s = 2j * np.pi * frequency
+        return poles_gain(frequency, dc_gain, poles) * (1 + s / (2 * np.pi * zero))
+    write_probe(tmp_path / "tian.dat", FREQUENCY, direct_runs(loop(FREQUENCY)))
+
+    result = run_script("tian.py", "--file", tmp_path / "tian.dat")
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+
+    # brute force over a fine grid, phase summed from the arctangents
+    fine = np.logspace(0, 9, 900001)
+    phase = np.degrees(np.arctan(fine / zero) - sum(np.arctan(fine / pole) for pole in poles))
+    above = np.abs(loop(fine)) > 1
+    expected = np.min(180 + phase[above])
+    assert 10 < expected < 15
+    assert printed["dip_deg"] == pytest.approx(expected, abs=0.1)
+    assert printed["pm_deg"] > 80
+
+
+@pytest.mark.parametrize("depths_deg", [(10.0, 25.0), (25.0, 10.0)])
+def test_worst_of_two_dips(depths_deg):
+    # |T| falls through unity at 10 MHz, the dips sit at 100 Hz and 10 kHz
+    log_frequency = np.log10(FREQUENCY)
+    magnitude_db = np.interp(log_frequency, [0, 6, 7, 9], [80, 40, 0, -40])
+    first, last = depths_deg[0] - 180, depths_deg[1] - 180
+    phase = np.interp(log_frequency, [0, 1, 2, 3, 4, 5, 9], [0, -90, first, -90, last, -90, -150])
+    loop = 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase))
+    result = tian.margins(FREQUENCY, loop)
+    assert result["dip_deg"] == pytest.approx(10.0, abs=0.01)
+    assert result["pm_deg"] == pytest.approx(60.0, abs=0.01)
+
+
+def test_dip_below_unity_ignored():
+    # unity at 316 kHz with the phase at -120 deg, then -178 deg at 10 MHz and -20 dB
+    log_frequency = np.log10(FREQUENCY)
+    magnitude_db = np.interp(log_frequency, [0, 3, 5.5, 7, 9], [60, 60, 0, -20, -60])
+    phase = np.interp(log_frequency, [0, 3, 5, 6, 7, 8, 9], [0, -90, -120, -120, -178, -120, -120])
+    loop = 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase))
+    result = tian.margins(FREQUENCY, loop)
+    assert result["dip_deg"] == pytest.approx(60.0, abs=0.01)
+    assert result["pm_deg"] == pytest.approx(60.0, abs=0.01)
+
+
 @pytest.mark.parametrize("margins_deg", [(60.0, 30.0), (30.0, 60.0)])
 def test_worst_of_two_unity_crossings(margins_deg):
     # |T| falls through unity at 1 MHz, rises back at 3 MHz and falls again at 10 MHz
@@ -157,12 +203,52 @@ def test_phase_sign_flipped_fails(tmp_path):
     assert "lead" in result.stderr
 
 
-def test_positive_feedback_fails(tmp_path):
-    write_probe(tmp_path / "tian.dat", FREQUENCY, direct_runs(-poles_gain(FREQUENCY, 1000, [1e3, 1e5])))
+def test_wrong_sign_prints_failing_margins(tmp_path):
+    poles = [1e3, 1e6]
+    amplifier = poles_gain(FREQUENCY, -1000 * 10 / 9, poles)
+    write_probe(tmp_path / "tian.dat", FREQUENCY, probe_runs(amplifier))
+
+    result = run_script("tian.py", "--file", tmp_path / "tian.dat")
+    assert result.returncode == 0, result.stderr
+    assert "wrong sign" in result.stdout
+    printed = figures(result.stdout)
+
+    # |T| = 1 where (1 + f^2 / p1^2)(1 + f^2 / p2^2) = 1000^2, a quadratic in f^2
+    a = 1 / (poles[0] * poles[1]) ** 2
+    b = 1 / poles[0] ** 2 + 1 / poles[1] ** 2
+    c = 1 - 1000.0 ** 2
+    unity = np.sqrt((-b + np.sqrt(b * b - 4 * a * c)) / (2 * a))
+    lag = sum(np.degrees(np.arctan(unity / pole)) for pole in poles)
+
+    # -180 deg at DC, so the margin is minus the lag of the poles and the gain margin is at DC
+    assert printed["ugf_hz"] == pytest.approx(unity, rel=0.01)
+    assert printed["pm_deg"] == pytest.approx(-lag, abs=0.5)
+    assert printed["gm_db"] == pytest.approx(-60.0, abs=0.05)
+    assert printed["dip_deg"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_wrong_sign_below_unity_prints_margin_at_dc(tmp_path):
+    # a positive loop latched at a rail: gain 0.5 at DC, a pole at 10 Hz
+    write_probe(tmp_path / "tian.dat", FREQUENCY, direct_runs(-poles_gain(FREQUENCY, 0.5, [10.0])))
+    result = run_script("tian.py", "--file", tmp_path / "tian.dat")
+    assert result.returncode == 0, result.stderr
+    assert "wrong sign" in result.stdout
+    assert "ugf_hz" not in result.stdout
+    printed = figures(result.stdout)
+    # -180 deg at DC less the lag of the pole at the first point, 1 Hz
+    assert printed["pm_deg"] == pytest.approx(-np.degrees(np.arctan(0.1)), abs=0.01)
+    assert printed["gm_db"] == pytest.approx(20 * np.log10(2 * np.sqrt(1.01)), abs=0.01)
+    assert printed["dip_deg"] == 0.0
+
+
+def test_wrong_sign_phase_flipped_fails(tmp_path):
+    amplifier = poles_gain(FREQUENCY, -1000, [1e3, 1e5])
+    runs = [np.conj(column) for column in probe_runs(amplifier)]
+    write_probe(tmp_path / "tian.dat", FREQUENCY, runs)
     result = run_script("tian.py", "--file", tmp_path / "tian.dat")
     assert result.returncode != 0
     assert "pm_deg" not in result.stdout
-    assert "wrong sign" in result.stderr
+    assert "lead" in result.stderr
 
 
 def test_no_unity_crossing_fails(tmp_path):

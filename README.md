@@ -19,7 +19,11 @@ common-source second stage. Cc in series with Rc runs from VOUT to A, the
 first-stage output that feeds the mirrored side. CB loads B to VSS, RZ in
 series with CZ makes GATE resistive above about 15 MHz, and the decap's
 series resistance makes VOUT resistive at the crossover of the Miller
-loop (doc/design_review.rst, section 3).
+loop (doc/design_review.rst, section 4). A load-step boost, ldo_boost,
+compares VOUT with a 0.25 us copy of itself and drives GATE up or down
+while the two differ, so that the pass device is not cut off when the
+load is released (doc/design_notes.rst, 1.9). It is idle at rest and off
+in calibration and soft start.
 
 ```
                 VIN (1.20 to 1.32 V)
@@ -42,12 +46,13 @@ The blocks and their files are listed in the table below.
 |---|---|---|
 | ldo_ea | spice/ldo_ea.spice, layout/ldo_ea.tcl | error amplifier, Miller Cc with Rc, CB from B to VSS, RZ and CZ on GATE, drawn |
 | ldo_pass | spice/ldo_pass.spice | PMOS pass device, hold and soft-start pull-ups |
-| ldo_divider | spice/ldo_divider.spice | 20 rppd units of 0.5 kOhm, tap at 18 of 20 |
-| ldo_decap | spice/ldo_decap.spice | 20 pF of cap_cmim with about 50 Ohm of rppd in series |
+| ldo_divider | spice/ldo_divider.spice | 20 rppd units of 0.25 kOhm, tap at 18 of 20 |
+| ldo_decap | spice/ldo_decap.spice | 20 pF of cap_cmim with about 65 Ohm of rppd in series |
 | ldo_bias | spice/ldo_bias.spice | mirror of the 10 uA bench current, off while EN is low |
 | ldo_trim_dac | spice/ldo_trim_dac.spice, layout/ldo_trim_dac.tcl | 5 binary bits, the CAL-steered half unit and a unit-geometry reference, drawn |
 | ldo_latch | spice/ldo_latch.spice, layout/ldo_latch.tcl | PMOS-input StrongARM with SR latch and STROBE, drawn |
 | ldo_calsw | spice/ldo_calsw.spice | INN to VREF in calibration, to TAP in run, HOLDB and SOFTB |
+| ldo_boost | spice/ldo_boost.spice | load-step boost on GATE, inside larldo_core, off in calibration and soft start |
 | larldo_analog | spice/larldo_analog.spice | top level, wiring only |
 | larldo_sar | rtl/larldo_sar.sv | calibration sequence and search |
 
@@ -73,20 +78,20 @@ The table below lists rows of the specification, with the worst value of each ov
 
 | Row | Parameter | Limit | Worst | Where | Runs | Source | Status |
 |---|---|---|---|---|---|---|---|
-| accuracy | VOUT error after calibration, worst over load and supply | -6 to +6 mV | +2.66 mV | ff_105C_1v32 | 5 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
-| accuracy_mismatch | VOUT error after calibration, every mismatch sample | -6 to +6 mV | +2.82 mV | tt_27C_1v26 sample 22 | 30 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
-| untrimmed_error | VOUT error before calibration, printed only | printed, stretch | -3.507 mV to +3.15 mV | tt_27C_1v26 sample 28, tt_27C_1v26 sample 19 | 30 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | measured (stretch) |
-| psrr | rejection of VIN at 1 MHz, 5 mA | at least 20 dB | 31.5135 dB | ss_105C_1v20 iload=5m | 5 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
-| psrr_stretch | rejection of VIN at 1 MHz, 5 mA, stretch | at least 26 dB, stretch | 31.5135 dB | ss_105C_1v20 iload=5m | 5 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met (stretch) |
-| headroom | pass gate above ground at VIN 1.20 V, 5 mA | at least 150 mV | 367.729 mV | ss_m40C_1v20 iload=5m vdd=1.2 | 5 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
-| phase_margin | phase margin of the regulation loop | at least 45 deg | 46.621 deg | ss_m40C_1v20 iload=100u | 10 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
-| wake | enable to calibration done and VOUT within 1% | at most 25 us | 12.2638 us | ss_m40C_1v20 iload=100u | 10 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
-| function_typical | settled VOUT error of the whole circuit at typical | -6 to +6 mV | +1.3359 mV | tt_27C_1v26 iload=100u | 2 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
-| function | settled VOUT error of the whole circuit | -6 to +6 mV | +2.567 mV | ff_105C_1v32 iload=100u | 10 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
-| noise | output noise density at 1 MHz, reference source included | at most 40 nV/rtHz | 17.8859 nV/rtHz | ss_105C_1v20 iload=100u | 10 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
-| noise_stretch | output noise density at 1 MHz, stretch | at most 25 nV/rtHz, stretch | 17.8859 nV/rtHz | ss_105C_1v20 iload=100u | 10 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met (stretch) |
-| quiescent | supply and bias current with no load | at most 600 uA | 256.883 uA | tt_27C_1v26 | 1 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
-| model_agreement | settled VOUT at 5 mA, model against transistors | at most 2 mV | 0.0189222 mV | ss_105C_1v20 | 5 | model | met |
+| accuracy | VOUT error after calibration, worst over load and supply | -6 to +6 mV | +2.89 mV | ff_105C_1v32 | 5 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
+| accuracy_mismatch | VOUT error after calibration, every mismatch sample | -6 to +6 mV | +2.79 mV | tt_27C_1v26 sample 22 | 30 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
+| untrimmed_error | VOUT error before calibration, printed only | printed, stretch | -3.407 mV to +3.12 mV | tt_27C_1v26 sample 21, tt_27C_1v26 sample 19 | 30 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | measured (stretch) |
+| psrr | rejection of VIN at 1 MHz, 5 mA | at least 20 dB | 31.2844 dB | ss_105C_1v20 iload=5m | 5 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
+| psrr_stretch | rejection of VIN at 1 MHz, 5 mA, stretch | at least 26 dB, stretch | 31.2844 dB | ss_105C_1v20 iload=5m | 5 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met (stretch) |
+| headroom | pass gate above ground at VIN 1.20 V, 5 mA | at least 150 mV | 364.543 mV | ss_m40C_1v20 iload=5m vdd=1.2 | 5 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
+| phase_margin | phase margin of the regulation loop | at least 45 deg | 51.684 deg | ff_105C_1v32 iload=5m | 10 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
+| wake | enable to calibration done and VOUT within 1% | at most 25 us | 12.2617 us | ss_m40C_1v20 iload=100u | 10 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
+| function_typical | settled VOUT error of the whole circuit at typical | -6 to +6 mV | +1.2178 mV | tt_27C_1v26 iload=100u | 2 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
+| function | settled VOUT error of the whole circuit | -6 to +6 mV | +2.7033 mV | ff_105C_1v32 iload=100u | 10 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
+| noise | output noise density at 1 MHz, reference source included | at most 40 nV/rtHz | 17.4599 nV/rtHz | ss_105C_1v20 iload=100u | 10 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
+| noise_stretch | output noise density at 1 MHz, stretch | at most 25 nV/rtHz, stretch | 17.4599 nV/rtHz | ss_105C_1v20 iload=100u | 10 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met (stretch) |
+| quiescent | supply and bias current with no load | at most 600 uA | 372.057 uA | tt_27C_1v26 | 1 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
+| model_agreement | settled VOUT at 5 mA, model against transistors | at most 2 mV | 0.191851 mV | ff_105C_1v32 | 5 | model | met |
 | sar_bench | failed checks of the self-checking SAR bench | at most 0 | 0.0 | no corner | 1 | RTL around the model in Icarus | met |
 | sar_reset | SAR outputs unknown after reset, in Icarus | at most 0 | 0.0 | no corner | 1 | RTL in Icarus | met |
 | sar_route | routing and antenna violations of the SAR | at most 0 | 0.0 | no corner | 1 | SAR routed by the OpenROAD flow, slow and fast Liberty | met |
@@ -97,22 +102,27 @@ The table below lists the project's own rows, which the specification does not l
 
 | Row | Parameter | Limit | Worst | Where | Runs | Source | Status |
 |---|---|---|---|---|---|---|---|
-| held_trim | VOUT error with the code found at the corner, at the far temperature | -6 to +6 mV | +2.66 mV | ff_m40C_1v32 | 5 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
-| held_trim_mismatch | VOUT error with the code held at the far temperature, every mismatch sample | -6 to +6 mV | -3.999 mV | tt_27C_1v26 sample 18 | 30 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
+| held_trim | VOUT error with the code found at the corner, at the far temperature | -6 to +6 mV | +2.89 mV | ff_m40C_1v32 | 5 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
+| held_trim_mismatch | VOUT error with the code held at the far temperature, every mismatch sample | -6 to +6 mV | -3.89 mV | tt_27C_1v26 sample 18 | 30 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
 | search_slip | found code less the code of the static search, nominal | -1 to +1 | 0.0 | tt_27C_1v26 | 5 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
 | search_slip_mismatch | found code less the code of the static search, every mismatch sample | -1 to +1 | +1.0 | tt_27C_1v26 sample 8 | 30 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
 | search_margin | smallest A - B of the static search, how near a threshold a sample came, printed only | printed, stretch | +0.0659 mV to +5.1817 mV | tt_27C_1v26 sample 18, tt_27C_1v26 sample 2 | 30 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | measured (stretch) |
-| step_undershoot | VOUT dip on a 0.1 to 5 mA load step, 20 ns edge, printed only | printed, stretch | +26.346 mV to +54.972 mV | ff_m40C_1v32, ss_105C_1v20 | 5 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | measured (stretch) |
-| step_overshoot | VOUT rise on a 5 to 0.1 mA load release, 20 ns edge, printed only | printed, stretch | +33.247 mV to +92.489 mV | ff_m40C_1v32, ss_105C_1v20 | 5 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | measured (stretch) |
-| gain_margin | gain margin of the regulation loop, broken on the GATE wire | at least 10 dB | 16.415 dB | ff_m40C_1v32 iload=5m | 10 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
-| step_ring | second to first peak about the settled VOUT, large step | at most 0.25 | 0.6941 | ss_m40C_1v20 | 5 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | missed |
-| ring_decay | second to first peak on 10% load steps, damping about 0.4 | at most 0.25 | 0.1974 | ss_m40C_1v20 iload=100u | 10 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
+| step_undershoot | VOUT dip on a 0.1 to 5 mA load step, 20 ns edge | at most 40 mV | 47.356 mV | ss_105C_1v20 | 5 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | missed |
+| step_overshoot | VOUT rise on a 5 to 0.1 mA load release, 20 ns edge | at most 40 mV | 60.491 mV | ss_105C_1v20 | 5 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | missed |
+| gain_margin | gain margin of the regulation loop, broken on the GATE wire | at least 10 dB | 15.174 dB | ff_m40C_1v32 iload=5m | 10 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
+| loop_dip | nearest approach of the phase to -180 deg above unity gain, printed only | at least 30 deg, stretch | 27.549 deg | ff_m40C_1v32 iload=100u | 10 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | missed (stretch) |
+| step_ring | second to first peak about the settled VOUT, large step | at most 0.25 | 0.1707 | ff_m40C_1v32 | 5 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
+| ring_decay | second to first peak on 10% load steps, damping about 0.4 | at most 0.25 | 0.1033 | ss_m40C_1v20 iload=100u | 10 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
 | latch_high | latch output high for +1 mV, worst common mode | at least 1 | 1.0 | tt_27C_1v26 | 5 | schematic, ldo_latch extracted | met |
 | latch_low | latch output low for -1 mV, worst common mode | at most 0 | 0.0 | tt_27C_1v26 | 5 | schematic, ldo_latch extracted | met |
 | latch_delay | STROBE edge to latched output, against 250 ns to the SAR read | at most 50 ns | 29.171 ns | ss_m40C_1v20 | 5 | schematic, ldo_latch extracted | met |
 | dac_range | trim range at VOUT, the narrower of the two ends | at least 11.11 mV | 12.063 mV | ss_m40C_1v20 | 5 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
 | dac_step | largest trim step at VOUT, worst over the 31 steps | at most 1.5 mV | 1.3958 mV | ff_105C_1v32 | 5 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
-| model_error | settled VOUT error of the real-number model at 5 mA | -6 to +6 mV | -2.07809 mV | ss_105C_1v20 | 5 | model | met |
+| model_error | settled VOUT error of the real-number model at 5 mA | -6 to +6 mV | -2.11681 mV | ss_105C_1v20 | 5 | model | met |
+| limit_cycle | VOUT ripple peak to peak at constant load after settling | at most 1 mV | 0.000414829 mV | ff_105C_1v32 iload=100u | 15 | schematic, ldo_ea, ldo_latch and ldo_trim_dac extracted | met |
+| boost_pull_up | boost current into GATE, first 100 ns of a 40 mV VOUT rise | at least 2.5 uA | 5.33404 uA | ss_105C_1v20 | 5 | schematic | met |
+| boost_pull_down | boost current out of GATE, first 100 ns of a 40 mV VOUT fall | at least 4.5 uA | 9.18924 uA | ss_105C_1v20 | 5 | schematic | met |
+| boost_supply | boost current on GATE, first 100 ns of a 60 mV supply step, VOUT held | at most 5 uA | 1.30409 uA | ff_105C_1v32 | 5 | schematic | met |
 
 <!-- results: generated by doc/tables.py, end -->
 
@@ -123,20 +133,20 @@ the soft start, and READY rises at 13.25 us, 12.25 us after EN.
 
 ![wake at tt_27C_1v26](doc/wake_tt.png)
 
-Six faults are planted in copies of the project by `signoff run`, each
+Seven faults are planted in copies of the project by `signoff run`, each
 a patch under tests/faults/ that must turn the check named beside it in
-the table below from pass to fail. One of them is not caught that way
-and is listed as a miss in signoff/pending. The results of the faults of
-signoff/larldo.toml come from the same whole run as the tables above, and
-those of signoff/ldo_ea.toml from a run of that configuration.
+the table below from pass to fail, and each is caught. The results of the
+faults of signoff/larldo.toml come from the same whole run as the tables
+above, and those of signoff/ldo_ea.toml from a run of that configuration.
 
 | Patch | Slip | Aimed at | Result |
 |---|---|---|---|
-| decap_esr_decimal.patch | decap series resistors ten times too long | gain_margin, signoff/larldo.toml | caught, 9.52 dB at ff_m40C_1v32, 5 mA |
+| decap_esr_decimal.patch | decap series resistors ten times too long | gain_margin, signoff/larldo.toml | caught, 9.01 dB at ff_m40C_1v32, 5 mA |
 | ea_load_tenth.patch | ldo_ea load resistors a tenth of their length, schematic and layout | ea_gain, signoff/ldo_ea.toml | caught, 28.4 to 35.9 dB at every corner and load |
 | ea_pair_gate_open.patch | one gate of the drawn input pair left open | LVS, signoff/ldo_ea.toml | caught |
-| ea_inputs_swapped.patch | ldo_ea input pair swapped in schematic and layout | phase_margin, signoff/larldo.toml | missed: the loop bench stops with a loop gain of the wrong sign, which is an error, not a failed value |
+| ea_inputs_swapped.patch | ldo_ea input pair swapped in schematic and layout | phase_margin, signoff/larldo.toml | caught at every corner and load, 0 to 1.0 deg: the loop sits at a rail with a loop gain of the wrong sign |
 | divider_tap_high.patch | divider TAP one unit high, ratio 0.95 | model_error, signoff/larldo.toml | caught at all five corners, -52.2 to -54.2 mV |
+| boost_cap_to_vin.patch | ldo_boost's slow-copy capacitor returned to VIN | boost_supply, signoff/larldo.toml | caught at all five corners, 12.4 to 36.9 uA |
 | sar_ready_early.patch | SAR's run phase one count early, READY on edge 24 | sar_bench, signoff/larldo.toml | caught, 170 failed checks |
 
 The open items, each with its reason, are in signoff/pending. The design
@@ -153,10 +163,10 @@ signoff/larldo.limits.toml are a locked copy and are not edited here.
 
 ### 3.1 How a bench reaches the circuit
 
-signoff/larldo.toml lists the eight leaf blocks under `[library]` and the
+signoff/larldo.toml lists the nine leaf blocks under `[library]` and the
 three drawn ones again under `[[cell]]` with their GDS, so signoff builds
 one netlist in which ldo_ea, ldo_trim_dac and ldo_latch are Magic
-extractions with their capacitance and the other five are the schematics of
+extractions with their capacitance and the other six are the schematics of
 spice/. For every corner it writes a header with the kit's model sections,
 the temperature and the parameters `vdd`, `vref` and `iload`, and runs each
 deck of benches/ beside that netlist. A deck includes benches/fixture.inc,
@@ -183,12 +193,13 @@ flow take no corner, so their command has none.
 | psrr | benches/psrr.sp | | psrr, psrr_stretch | `signoff sim signoff/larldo.toml psrr --corner ss_105C_1v20` |
 | noise | benches/noise.sp | | noise, noise_stretch | `signoff sim signoff/larldo.toml noise --corner ss_105C_1v20` |
 | wake | benches/wake.sp | benches/wake_measure.py | wake, function_typical, function | `signoff sim signoff/larldo.toml wake --corner tt_27C_1v26` |
-| loop | benches/loop.sp | benches/tian.py | phase_margin, gain_margin | `signoff sim signoff/larldo.toml loop --corner ff_m40C_1v32` |
+| loop | benches/loop.sp | benches/tian.py | phase_margin, gain_margin, loop_dip | `signoff sim signoff/larldo.toml loop --corner ff_m40C_1v32` |
 | iq | benches/iq.sp | | quiescent | `signoff sim signoff/larldo.toml iq --corner ff_105C_1v32` |
 | cal | benches/cal.py | | accuracy, accuracy_mismatch, untrimmed_error, held_trim, held_trim_mismatch, search_slip, search_slip_mismatch, search_margin | `signoff sim signoff/larldo.toml cal --corner tt_27C_1v26` |
 | step | benches/step.sp | benches/step_measure.py | step_undershoot, step_overshoot, step_ring | `signoff sim signoff/larldo.toml step --corner ss_m40C_1v20` |
 | step_small | benches/step_small.sp | benches/step_measure.py | ring_decay | `signoff sim signoff/larldo.toml step_small --corner ss_m40C_1v20` |
 | ripple | benches/ripple.sp | | limit_cycle | `signoff sim signoff/larldo.toml ripple --corner ss_105C_1v20` |
+| boost | benches/boost.sp | | boost_pull_up, boost_pull_down, boost_supply | `signoff sim signoff/larldo.toml boost --corner ss_105C_1v20` |
 | latch | benches/latch.sp | | latch_high, latch_low, latch_delay | `signoff sim signoff/larldo.toml latch --corner ss_m40C_1v20` |
 | dac | benches/dac.sp | benches/dac_measure.py | dac_range, dac_step | `signoff sim signoff/larldo.toml dac --corner ff_105C_1v32` |
 | sar_bench | tb/run_sar_tb.sh larldo_sar_tb failures | | sar_bench | `signoff sim signoff/larldo.toml sar_bench` |
@@ -219,8 +230,8 @@ spacing measure runs on them:
 
 The curves of the datasheet, doc/datasheet.rst, are made one bench at one
 corner a run, each by its own target (curve-psrr, curve-loop, curve-step,
-curve-step-small, curve-noise, curve-dac), and all together in about five
-minutes by:
+curve-step-small, curve-noise, curve-dac, curve-boost), and all together
+in about five minutes by:
 
     make curves
 
@@ -261,11 +272,12 @@ section 7). Three sweeps run on the real-number model with parameters from
 the model bench at each corner (section 9, and the datasheet, section 8).
 `make sweep-cal` calibrates 1200 input offsets a corner, and every offset
 inside the DAC's range ends within 6 mV. `make sweep-held` holds each code
-found at -40, 27 and 105 C. Every input offset from -5.35 to +5.08 mV
+found at -40, 27 and 105 C. Every input offset from -6.17 to +5.08 mV
 stays within 6 mV, but larger ones miss it at the far temperature at four
-of the five corners (worst -9.57 mV, ss_m40C_1v20 held at 105 C). `make sweep-vin` calibrates
-at VIN from 1.20 to 1.32 V, and the code moves by at most one step. The
-three sweeps take about 15, 10 and 3 minutes.
+of the five corners (worst -9.61 mV, ss_m40C_1v20 held at 105 C). `make
+sweep-vin` calibrates at VIN from 1.20 to 1.32 V, and the code moves by at
+most one step. The three sweeps took 31 minutes together in their last
+run.
 
 CI runs `.ci/run`, which installs its packages, runs `make test` and then
 `signoff run` on each configuration in signoff/, and prints
