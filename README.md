@@ -282,7 +282,7 @@ run.
 CI runs `.ci/run`, which installs its packages, runs `make test` and then
 `signoff run` on each configuration in signoff/, and prints
 signoff/pending. One run on a fresh clone of 2026-12-25, with an empty
-HOME, ended green after 18 minutes of wall time, as its last line printed.
+HOME, ended green after 26 minutes of wall time, as its last line printed.
 
 ## 5 Files
 
