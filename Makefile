@@ -172,10 +172,11 @@ CURVE_SIM      = $(SIGNOFF) sim signoff/larldo.toml $(1) --corner $(2) $(3) -j $
 CURVE_RUN      = $(CURVES)/$(1)_$(2)/spec/$(1)/$(2)$(if $(3),_iload_$(3))/$(4)
 CURVE_PLOT    := $(VENV)/bin/python benches
 CURVE_NETLIST := schematic with ldo_ea, ldo_trim_dac and ldo_latch extracted
+COMMA         := ,
 
-.PHONY: curves curve-psrr curve-loop curve-step curve-step-small curve-noise curve-dac curve-boost
+.PHONY: curves curve-psrr curve-loop curve-step curve-step-small curve-noise curve-dac curve-boost curve-short
 
-curves: curve-psrr curve-loop curve-step curve-step-small curve-noise curve-dac curve-boost
+curves: curve-psrr curve-loop curve-step curve-step-small curve-noise curve-dac curve-boost curve-short
 
 curve-psrr: venv layout
 	$(call CURVE_SIM,psrr,tt_27C_1v26,--at iload=5m)
@@ -232,7 +233,7 @@ curve-dac: venv layout
 
 # The run without the boost is made in a copy of the tree whose top level
 # has the XBOOST line taken out, so that both runs share every other file.
-BOOST_CORNER := ss_m40C_1v20
+BOOST_CORNER := ss_105C_1v20
 NO_BOOST     := $(BUILD)/no_boost
 
 curve-boost: venv layout
@@ -248,6 +249,17 @@ curve-boost: venv layout
 	    --run $(CURVES)/step_no_boost/spec/step/$(BOOST_CORNER)/step.dat "without the boost" \
 	    --run $(call CURVE_RUN,step,$(BOOST_CORNER),,step.dat) "with the boost" \
 	    --title "step bench, 0.1 to 5 mA and back in 20 ns, $(BOOST_CORNER), with and without ldo_boost, $(CURVE_NETLIST)"
+
+# signoff sim empties its --out folder first, so the two loads at
+# ss_105C_1v20 are one sweep rather than two runs into the same folder.
+curve-short: venv layout
+	$(call CURVE_SIM,short,ss_105C_1v20,--at iload=5m$(COMMA)100u)
+	$(call CURVE_SIM,short,tt_27C_1v26,--at iload=5m)
+	$(CURVE_PLOT)/short_plot.py doc/short.png \
+	    --run $(call CURVE_RUN,short,ss_105C_1v20,5m,short.dat) "ss_105C_1v20, 5 mA" \
+	    --run $(call CURVE_RUN,short,tt_27C_1v26,5m,short.dat) "tt_27C_1v26, 5 mA" \
+	    --run $(call CURVE_RUN,short,ss_105C_1v20,100u,short.dat) "ss_105C_1v20, 0.1 mA" \
+	    --title "short bench, VOUT shorted through 1 Ohm for 3 us and released, ss_105C_1v20 and tt_27C_1v26, 5 and 0.1 mA, $(CURVE_NETLIST)"
 
 # ----------------------------------------------------------------------------
 # Results tables of the datasheet and the README, from the last full run

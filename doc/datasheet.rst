@@ -24,9 +24,10 @@ stage and the pass device act as one inverting gain. CB loads B to VSS,
 RZ in series with CZ makes GATE resistive above about 15 MHz, and the
 series resistance of the decoupling makes VOUT resistive at the
 crossover of the Miller loop. A load-step boost compares VOUT with a
-0.25 us copy of itself and drives GATE up or down while the two differ,
-so that the pass device is not cut off when the load is released
-(section 6.7). The analog blocks are hand-written SPICE subcircuits on
+0.25 us copy of itself and drives GATE up or down once the two differ by
+more than about 16 mV, so that the pass device is not cut off when the
+load is released. Its drivers are cut off at rest, and it returns to rest
+after a large event such as a short (sections 6.7 and 6.8). The analog blocks are hand-written SPICE subcircuits on
 the PDK's sg13_lv MOS, rppd resistors and cap_cmim capacitors. ldo_ea,
 ldo_trim_dac and ldo_latch are drawn in Magic. The SAR is synthesisable
 SystemVerilog.
@@ -89,9 +90,10 @@ The blocks are listed in the table below.
      - INN to VREF while CAL is high and to TAP otherwise, HOLDB and SOFTB
    * - ldo_boost
      - schematic
-     - load-step boost: a weak-inversion pair compares VOUT with a
-       0.25 us copy of it and drives GATE up or down while they differ,
-       off in calibration and soft start
+     - load-step boost: two pairs compare a 0.25 us copy of VOUT with
+       VOUT shifted by 16 mV either way in an rppd ladder and drive GATE
+       up or down past that threshold. Held at rest in calibration and
+       soft start and while REST is high, and for 0.1 us after
    * - larldo_sar
      - RTL
      - enable synchroniser, settling, 5-bit search and soft start
@@ -265,7 +267,8 @@ of those runs: the schematic with ldo_ea, ldo_trim_dac and ldo_latch
 extracted from their layouts (capacitance), the real-number model with
 parameters from block runs at the same corner, or the SAR in Icarus and
 through the OpenROAD flow. The mismatch rows run 30 samples at
-tt_27C_1v26.
+tt_27C_1v26, and those of the load-step boost at ss_m40C_1v20 and
+ff_105C_1v32 (boost bench) and at ff_105C_1v32 with 5 mA (loop bench).
 
 .. include:: results.rst.inc
 
@@ -441,76 +444,64 @@ the one into code 16, where the four lower bits hand over to bit 4.
 
 On a load release GATE must rise about 300 mV, and the amplifier alone
 drives it past its light-load level, which cuts the pass device off until
-GATE returns. ldo_boost, inside larldo_core, compares VOUT with a copy of
-itself through 125 kOhm and 2 pF (0.25 us) in a weak-inversion NMOS pair
-with a 16 uA tail. Each side faces a 10 uA PMOS source against its 8 uA,
-so the diode beside it conducts only the excess of a VOUT step. The rise
-side pulls GATE up through a PMOS of 24 times its diode, the dip side
-pulls it down through a mirror of 16 times. HOLDB and SOFTB turn the
-tail off and short the copy to VOUT, so the boost is off in calibration
-and soft start and starts from rest when the soft start ends.
+GATE returns. ldo_boost, inside larldo_core, acts on GATE only while VOUT
+is away from a 0.25 us copy of itself by more than its threshold. A
+ladder of rppd carries 3 uA down from VOUT and sets N1 and N3 16 mV above
+and below N2, whose copy through 250 kOhm and 1 pF is VLP. One NMOS pair
+compares N3 with VLP and drives GATE up, the other compares VLP with N1
+and drives it down. Each side's excess over the mirror of the other is
+turned over to its driver through nodes held off by bleeds, so the
+drivers are cut off at rest, and each driver is bounded at about 60 uA.
+The copy is tied to N2 in calibration and soft start and while the input
+REST is high, and for about 0.1 us after each.
 
 The table below gives the boost alone with GATE held at 0.6 V through
-1 kOhm and the pass device as its load, on steps of VOUT of 40 mV and of
-the supply of 60 mV, all on 20 ns edges (boost bench, ``signoff sim
-signoff/larldo.toml boost``, schematic). Each current is the mean over
-the first 100 ns after the edge, and the one at rest, signed, over the
-0.5 us before the first edge (negative pulls GATE down). The supply
-column gives the larger of the step up and the step down.
+1 kOhm and the pass device as its load (boost bench in ``signoff run
+signoff/larldo.toml``, schematic). The pull currents are the mean over
+the first 10 ns of a 40 mV VOUT edge of 4 ns, the rest current is the
+mean over the 0.5 us before the first edge (negative pulls GATE down),
+the supply column is the larger of a 60 mV supply step up and down, and
+the threshold is the copy's error where a driver first reaches 1 uA on a
+slow ramp, the nearer side.
 
-.. list-table:: Boost currents on GATE, boost bench, schematic
-   :header-rows: 1
-   :widths: 20 20 20 20 20
+@BOOST_TABLE@
 
-   * - Corner
-     - at rest (uA)
-     - VOUT +40 mV, up (uA)
-     - VOUT -40 mV, down (uA)
-     - supply +-60 mV (uA)
-   * - tt_27C_1v26
-     - -0.026
-     - 13.43
-     - 15.64
-     - 0.143
-   * - ss_m40C_1v20
-     - 0.000
-     - 13.19
-     - 16.56
-     - 0.114
-   * - ss_105C_1v20
-     - -0.054
-     - 5.33
-     - 9.19
-     - 0.155
-   * - ff_m40C_1v32
-     - -0.014
-     - 25.50
-     - 23.22
-     - 0.145
-   * - ff_105C_1v32
-     - -0.769
-     - 16.46
-     - 17.85
-     - 1.304
+With 30 mismatch samples the rest current stays within @REST_MC@ uA and
+the threshold within @MARGIN_SS@ mV at ss_m40C_1v20 and @MARGIN_FF@ mV
+at ff_105C_1v32, so its mean is @SIGMAS@ sample sigmas or more from rest.
+The phase margin at ff_105C_1v32, 5 mA, is @PM_MC@ deg over 30 samples
+(loop bench).
 
-The curve below shows the large step at ss_m40C_1v20, where the release
-rang most without the boost, with the boost and in a copy of the tree
-with its instance taken out (step bench, ``make curve-boost``). The
-release rises by 55.8 mV and rings with a second peak of 0.55 of the
-first without the boost, and by 40.8 mV with a second peak of 0.17 with
-it. The dip of the load rise is 37.4 and 38.2 mV, because on a 20 ns edge
-VOUT first falls by the decap resistance times the load ramp, before the
-sense pair has passed its threshold.
+The curve below shows the large step at ss_105C_1v20, where the step rows
+are worst, with the boost and in a copy of the tree with its instance
+taken out (step bench, ``make curve-boost``, ldo_ea, ldo_trim_dac and
+ldo_latch extracted). @BOOST_CURVE@
 
 .. image:: boost.png
 
-The boost draws 18.7 uA from the supply at tt_27C_1v26 with no load (iq
-bench, 372.06 uA with it and 353.35 uA with its instance taken out), adds
-less than 0.05 nV/rtHz to the output noise at 1 MHz (noise bench, 17.46
-against 17.50 nV/rtHz at ss_105C_1v20, 0.1 mA), and costs 8.0 degrees of
-phase margin at ff_105C_1v32, 5 mA, where its diodes conduct most at rest
-(loop bench, 59.7 to 51.7 degrees). These runs had ldo_ea, ldo_trim_dac
-and ldo_latch extracted and are in doc/design_notes.rst, 1.9.
+@BOOST_COST@
+
+6.8 Output short
+----------------
+
+The short bench holds VOUT to ground through 1 Ohm for 3 us in run mode
+and releases it, with the boost present and no current limit. The pass
+device then carries @SHORT_LEVEL@ mA into 1 Ohm, and the boost's pairs,
+with their gates near VSS, are off. On the release VOUT jumps across the
+decap's resistance toward VIN and returns as the load and the divider
+discharge the decap. The copy has followed VOUT down, so the rise side
+pulls GATE up on the release, at most about 60 uA, against the
+amplifier's own pull-down. The table below gives the time from the release to
+the last entry of VOUT into 1.000 V +-1%, the peak and the lowest VOUT
+after its first return to 0.990 V (short bench in ``signoff run
+signoff/larldo.toml``, ldo_ea, ldo_trim_dac and ldo_latch extracted).
+
+@SHORT_TABLE@
+
+The curve below shows the release at ss_105C_1v20 and tt_27C_1v26
+(``make curve-short``).
+
+.. image:: short.png
 
 7 Layout
 ========

@@ -369,6 +369,145 @@ every corner and both loads, and phase_margin fails. A return ratio of
 the right sign below unity at DC is still an error, as no loop is
 closed.
 
+1.11 Boost cut off at rest
+--------------------------
+
+The boost of 1.9 rested on a balance of subthreshold currents. Each diode
+of its drivers sat where a 10 uA source and an 8 uA pair device left it,
+so the drivers carried 1 to 4 uA at rest, and with 30 mismatch samples at
+ff_105C_1v32 their net current on GATE spread from -3.1 to +3.5 uA. Their
+transconductance took the phase margin at 5 mA down to 45.7 deg in one
+sample, and boost_supply reached 6.6 uA. A 1 Ohm short held for 3 us and
+removed left the copy near 50 mV while VOUT returned, and the pull-up
+then held the pass device off: VOUT sagged to 563 mV at ss_105C_1v20,
+5 mA, and came back within 1% only 3.1 us after the removal. The nominal
+rows passed with both faults present.
+
+The boost was redrawn so that its drivers are cut off at rest and its
+threshold is a resistance times a current (spice/ldo_boost.spice).
+
+- A ladder of rppd from VOUT carries 3 uA from the bias. N1 lies 110 mV
+  below VOUT, which gives the sense pairs headroom under their PMOS
+  loads at ss_105C_1v20, and N2 and N3 lie 16 mV and 32 mV below N1.
+  Capacitors of 1 pF carry VOUT edges to N1 and N3 at once.
+- The slow copy VLP is N2 through about 250 kOhm and 1 pF, 0.25 us.
+- The rise pair compares N3 with VLP and the dip pair VLP with N1, each
+  with 14 um2 a device and 10 uA of tail. The excess of one side over the
+  mirror of the other goes into a small diode, and is turned over once
+  (dip) or twice (rise) to the GATE drivers. Each turned-over node has a
+  bleed of 0.2 to 0.4 uA, so a driver is held off until the excess passes
+  it, not balanced against it.
+- A hold ties VLP to N2 and clamps the drivers' nodes while HOLDB,
+  SOFTB or the input REST asks for it, and for about 0.1 us after, from
+  a capacitor of 80 fF run down by 0.5 uA. REST is the input that a
+  current limit's flag can drive. It is tied to VSS in larldo_core.
+- Each driver has a current source of about 60 uA in series.
+
+The first version of the ladder shared its node names with the NAND of
+the hold, so the NAND's stack pulled N1 to 47 mV and the pairs never
+decided. The NAND's nodes were renamed. A first version with the pairs on
+VOUT directly, 12/1.2 um devices under 8/1.8 um PMOS loads, had both pair
+devices in triode at ss_105C_1v20 (VDS 20 mV), because the loads take
+0.47 V and the pair 0.29 V there. The ladder's 110 mV fixed it.
+
+The boost bench (benches/boost.sp) now ramps VOUT by 60 mV over 300 ns
+both ways and prints the copy's error where a driver first reaches 1 uA,
+the decision margin. Its mismatch figures for the committed version are
+in 1.12. The threshold falls with temperature at ff, where the short
+diodes leak and the rppd ladder is lowest.
+
+The strength of the drivers and the tail current were then chosen on the
+step bench, aimed at ss_105C_1v20. The table below gives the versions
+run in a scratch copy with every block from its schematic, which reads
+about 2 mV lower at ss_105C_1v20 than with the three drawn blocks
+extracted (1.12). The pull columns
+are the boost bench's mean over the first 10 ns of a 40 mV VOUT edge of
+4 ns, and the margin is the nearer side's copy error where a driver
+reaches 1 uA. Versions were run at ss_105C_1v20, ss_m40C_1v20 and
+ff_105C_1v32, and the committed one at every corner.
+
+.. table:: Boost versions, step and boost benches, nominal devices
+
+   ==========================  =============  ==============  ============  ==========  =====
+   Tails, threshold, drivers   ss_105C_1v20   ss_m40C_1v20    pull up,      margin at   worst
+                               dip, rise      dip, rise       down (uA)     ff_105C     ring
+   ==========================  =============  ==============  ============  ==========  =====
+   7 uA, 14 mV, 4/0.13 and     45.5, 80.4 mV  40.7, 105.6 mV  3.7, 8.1      8.7 mV      0.368
+   3/0.13 um
+   10 uA, 14 mV, as above      51.8, 67.5 mV  57.1, 90.1 mV   28.6, 27.6    4.4 mV      0.447
+   7 uA, 14 mV, 1.5/0.13 and   45.3, 57.9 mV  35.6, 81.8 mV   2.0, 3.5      8.8 mV      0.286
+   1.2/0.13 um
+   7 uA, 14 mV, 0.9/0.13 and   45.3, 59.1 mV  35.6, 61.0 mV   1.3, 1.7      9.0 mV      0.178
+   0.6/0.13 um
+   10 uA, 14 mV, as above      45.3, 46.5 mV  35.6, 55.0 mV   7.2, 4.7      4.9 mV      0.135
+   10 uA, 18 mV, as above      45.3, 56.5 mV  35.6, 63.3 mV   2.8, 2.6      9.4 mV      0.163
+   10 uA, 16 mV, 0.9/0.13 and  45.4, 51.8 mV  35.6, 56.5 mV   4.8, 7.8      9.0 mV      0.135
+   1.2/0.13 um (committed)
+   ==========================  =============  ==============  ============  ==========  =====
+
+The dip at ss_105C_1v20 is 45.3 mV in every version. It is over within
+the first 3 to 4 ns of the 20 ns edge, where VOUT falls by the decap
+resistance times the load ramp, and no version's drive builds that
+soon. From its threshold a drive takes 5 to 8 ns, because each class-B
+node must move about 0.2 V on 20 to 30 fF with an excess of a few uA.
+The strong drivers answer late and overshoot, so the release rises more
+and rings. A tail of 10 uA makes the pairs decide sooner and lowers the
+rise, but leaves the margin at ff_105C_1v32 at 4.9 mV, under five sample
+sigmas. The committed version takes 16 mV of threshold, a bleed of
+0.4 uA at NU (the rise side's first turned-over node, where the leak of
+the short diode above it collects at 105 C) and a pull-down of four
+times NX. The release at ss_105C_1v20 rises 51.8 mV against 60.5 mV with
+the boost of 1.9, and the dip is unchanged, so step_undershoot and
+step_overshoot stay in signoff/pending. A smaller pair (6/2.4 um) and
+load (4/3.6 um) with less capacitance on XU gave 36.5 mV of dip, but at
+105 C its loads took 0.64 V and left the pair in triode, and both drivers
+conducted at rest. It was not taken.
+
+A scan with a behavioural boost in a scratch copy, never committed, set
+the aim for a later version. A dead zone of 12 mV, 2.5 to 5 mS beyond it
+up to 100 uA and a delay of 1 to 2 ns gave 28 to 36 mV of dip and 24 to
+33 mV of rise at ss_105C_1v20 with rings of 0.13 to 0.18, while a relay
+of 100 uA rang at 0.57 and 3 ns of delay gave 39 mV of dip. A version
+needs gain ahead of its first class-B node, so that the drive builds in
+about a nanosecond, within the 30 uA budget.
+
+The decap's series resistance was also traded against phase, with the
+boost removed, in scratch copies (loop at every corner and both loads,
+step at every corner). At l=1.3u (about 50 Ohm) the worst phase margin is
+50.4 deg (ss_m40C_1v20, 0.1 mA), at l=1.0u 46.5 deg, against 55.3 deg at
+the committed l=1.7u. The step at ss_105C_1v20 gave 48.6 and 85.4 mV at
+l=1.3u against 47.4 and 86.0 mV at l=1.7u, so the lower resistance
+would spend 5 deg for about 1 mV and was not taken.
+
+1.12 Operating point with the hold
+----------------------------------
+
+With the hold of 1.11 taken from the comparator of VOUT with VREF for
+both the copy and the drivers, the transient operating point of the
+step, ripple and short benches failed at tt_27C_1v26 (gmin and source
+stepping both failed), and the cal bench's operating points in run mode
+failed in 3 of 5 corners and in 2 to 3 of 30 samples at tt_27C_1v26,
+mostly at 0.1 mA. The node voltages went to NaN. The comparator, the
+clamps of the drivers, GATE and VOUT form one loop of high gain, which
+the Newton iteration cannot follow, although the boost is idle in every
+solution. Each of these removed the failures on the 30 cal samples in a
+scratch copy: the comparator taken out of the hold, and the drivers
+taken out. The copy's tie alone on the comparator, with the clamps left
+on it too, still failed in 5 of 30, and an option of 1 TOhm from every
+node to ground (rshunt) cured the transient benches but not cal.
+
+A hold with the comparator on the copy's tie alone, the clamps on
+HOLDB, SOFTB and REST, and the drivers bounded at about 60 uA passed
+the 30 cal samples, but a whole run then failed the operating points of
+psrr, headroom and noise at ss_m40C_1v20. The comparator was taken out.
+The hold now takes HOLDB, SOFTB and REST, which VOUT does not reach, and
+the drivers keep their bound. The release of the short still meets its
+row: while the short holds VOUT near 30 to 65 mV the pairs' gates are
+near VSS and both are off, and on the release the rise side pulls GATE
+up by at most 60 uA against the amplifier, where the boost of 1.9 pulled
+144 uA. The hold on a far VOUT is left to the current limit's flag on
+REST. The rshunt option stays in signoff/larldo.toml.
+
 2 Calibration
 =============
 

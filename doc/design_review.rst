@@ -284,6 +284,81 @@ from their schematics, unless a row says otherwise.
        idle transconductance costs 8.0 deg at ff_105C_1v32, 5 mA, which
        the bench reads. Met
 
+5 Findings on the load-step boost
+=================================
+
+The first boost was reviewed in a fourth round, with runs of the landed
+circuit and 30 mismatch samples, and by reading and hand calculation. The
+boost was then redrawn with its drivers cut off at rest
+(doc/design_notes.rst, 1.11). The runs below are on the redrawn boost,
+schematic, with ldo_ea, ldo_trim_dac and ldo_latch extracted.
+
+.. list-table:: Findings R27 to R30
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R27
+     - The drivers' rest state was a balance of subthreshold currents.
+       Over 30 samples at ff_105C_1v32 their net current on GATE spread
+       from -3.1 to +3.5 uA and the phase margin at 5 mA fell to
+       45.7 deg
+     - Blocks
+     - Drivers cut off at rest. Each turned-over node is held at its
+       rail by a bleed, and the threshold is set by the ladder, not by
+       the drivers' bias
+     - Own rows boost_rest_mismatch and phase_margin_mismatch with 30
+       samples: rest current at most 0.03 uA in every sample at
+       ss_m40C_1v20 and ff_105C_1v32, phase margin 64.7 to 65.6 deg at
+       ff_105C_1v32, 5 mA. Met
+   * - R28
+     - A 1 Ohm short held for 3 us left the copy near 50 mV, and on the
+       removal the pull-up held the pass device off: VOUT sagged to
+       563 mV and returned within 1% after 3.1 us (ss_105C_1v20, 5 mA)
+     - Blocks
+     - Each driver bounded at about 60 uA. A hold ties the copy to its
+       node and clamps the drivers while HOLDB, SOFTB or the input REST
+       asks for it, and for about 0.1 us after. REST is left for a
+       current limit's flag. A hold on VOUT under VREF was built and
+       taken out, because it made the operating point fail
+       (doc/design_notes.rst, 1.12)
+     - short bench at every corner and both loads, own row
+       short_recovery (at most 1 us): 0.04 to 0.30 us, worst
+       ss_105C_1v20, 5 mA, lowest VOUT after the first return 988.8 mV.
+       With REST high a 40 mV VOUT step moves at most 0.07 uA (own row
+       boost_forced). Met
+   * - R29
+     - The landed pair (4/0.5 um) had an offset sigma of 3.9 mV, and a
+       current-ratio threshold grows from 14 mV at -40 C to 22 mV at
+       105 C
+     - Margin
+     - Pairs of 14 um2 a device (sigma 1.45 mV with the loads 1.7 mV at
+       VOUT), threshold of 14 mV from 3 uA in an rppd ladder, which does
+       not grow with temperature
+     - boost bench, copy error where a driver reaches 1 uA, 30 samples:
+       14.7 to 18.7 mV (sigma 1.08 mV) at ss_m40C_1v20 and 7.3 to
+       11.4 mV (sigma 1.19 mV) at ff_105C_1v32. The action threshold
+       at 105 C is the lower one, because the drivers' small diodes leak
+       and the ladder is lowest at ff. Own row boost_margin_mismatch
+       (sigma over mean at most 0.2) met
+   * - R30
+     - No row held the rest current, boost_pull_up averaged over 100 ns
+       and passed where the step rows missed, and a clean run of 30
+       samples showed only two sigma
+     - Margin
+     - Rows with samples = 30 for the rest current, the decision margin
+       (sigma over mean) and the supply step at ss_m40C_1v20 and
+       ff_105C_1v32, and the phase margin at ff_105C_1v32. The pull rows
+       are taken over the first 10 ns of a 4 ns VOUT edge
+     - The mismatch rows are met. The pull rows miss in the new window
+       (1.3 and 1.7 uA at worst against 2.5 and 4.5 uA), as do the step
+       rows at the slow corners, and stand on the pending list with three
+       recorded strengths (design notes, 1.11)
+
 4 Changes to the architecture
 =============================
 
@@ -328,3 +403,9 @@ listed below. R14 to R22 above cover them.
        in calibration and soft start, inside the loop bench (R24)
      - step, loop, ripple and boost at every corner, the planted fault
        boost_cap_to_vin
+   * - ldo_boost drivers cut off at rest, threshold from an rppd ladder,
+       hold on VREF, HOLDB, SOFTB and REST, ports VREF and REST added
+     - Rest current and phase spread with mismatch (R27), lock after a
+       long event (R28), offset and temperature of the threshold (R29)
+     - boost with 30 samples at ss_m40C_1v20 and ff_105C_1v32, loop with
+       30 samples at ff_105C_1v32, short at every corner

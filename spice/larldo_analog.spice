@@ -29,7 +29,7 @@ XLATCH  VIN VSS A B CLK STROBE CMP                ldo_latch
 XCALSW  VIN VSS VREF TAP INN CAL SOFT HOLDB SOFTB ldo_calsw
 XDECAP  VOUT VSS                                  ldo_decap
 XDIV    SENSE TAP VSS                             ldo_divider
-XBOOST  VIN VSS VOUT GATE VBN HOLDB SOFTB         ldo_boost
+XBOOST  VIN VSS VOUT GATE VBN HOLDB SOFTB VSS ldo_boost
 
 * wire loads
 XCW1    A     VSS  cparasitic  c=15f

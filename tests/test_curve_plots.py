@@ -9,6 +9,7 @@ import dac_plot
 import loop_plot
 import noise_plot
 import psrr_plot
+import short_plot
 import step_plot
 from conftest import CASES, run_script
 from wrdata import MeasureError
@@ -28,6 +29,30 @@ CASE_FILES = {
     "step_plot.py": "step_known.txt",
     "dac_plot.py": "dac_known.txt",
 }
+
+# synthetic short, removed at the mid crossing of the SCTL fall
+SHORT_ON_S  = 2e-6
+REMOVAL_S   = 5.001e-6
+END_S       = 9e-6
+SHORT_V     = 0.03
+RECOVERY_S  = 0.3e-6
+
+
+# ----------------------------------------------------------------------------
+# Synthetic short
+# ----------------------------------------------------------------------------
+
+def write_short(path, removed=True, names=("time", "v(vout)", "v(sctl)")):
+    """short.dat with 1 ns steps, VOUT at 30 mV under the short and an exponential return."""
+    time = np.arange(0, END_S + 0.5e-9, 1e-9)
+    off = REMOVAL_S + 1e-9 if removed else END_S + 1e-6
+    control = np.interp(time, [SHORT_ON_S, SHORT_ON_S + 2e-9, off - 2e-9, off], [0, 1, 1, 0])
+    vout = np.where(time < SHORT_ON_S, 1.0, SHORT_V)
+    after = time > off
+    vout[after] = 1 - (1 - SHORT_V) * np.exp(-(time[after] - off) / RECOVERY_S)
+    rows = [" ".join(f"{value:.10e}" for value in row) for row in zip(time, vout, control)]
+    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+    return path
 
 
 # ----------------------------------------------------------------------------
@@ -73,6 +98,16 @@ def test_dac_step_at_vout():
     assert offset[0] == pytest.approx(20.0)
     assert steps.size == 31
     assert steps == pytest.approx(np.full(31, 1.2 / 0.9))
+
+
+def test_short_window(tmp_path):
+    time, vout = short_plot.curve(write_short(tmp_path / "short.dat"))
+    assert time[0] == pytest.approx(-1.0, abs=2e-3)
+    assert time[-1] == pytest.approx(2.0, abs=2e-3)
+
+    # A window on the rise of SCTL would hold 1 V before its zero.
+    assert vout[time < -1e-3] == pytest.approx(SHORT_V)
+    assert vout[-1] == pytest.approx(1 - (1 - SHORT_V) * np.exp(-2e-6 / RECOVERY_S), abs=1e-3)
 
 
 # ----------------------------------------------------------------------------
@@ -134,3 +169,50 @@ def test_step_without_release_fails(tmp_path):
     path.write_text("\n".join(lines[:9]) + "\n")
     with pytest.raises(MeasureError, match="no load release"):
         step_plot.curve(path)
+
+
+def test_short_plot_written(tmp_path):
+    output = tmp_path / "short.png"
+    result = run_script("short_plot.py", output, "--run", write_short(tmp_path / "short.dat"), "case",
+                        "--run", write_short(tmp_path / "other.dat"), "other", "--title", "case")
+    assert result.returncode == 0, result.stderr
+    assert output.read_bytes()[:8] == PNG
+    assert output.stat().st_size < 80_000
+
+
+def test_short_missing_file_fails(tmp_path):
+    output = tmp_path / "short.png"
+    result = run_script("short_plot.py", output, "--run", write_short(tmp_path / "short.dat"), "case",
+                        "--run", tmp_path / "absent.dat", "absent", "--title", "case")
+    assert result.returncode == 1
+    assert "absent.dat" in result.stderr
+    assert not output.exists()
+
+
+def test_short_garbled_file_fails(tmp_path):
+    path = write_short(tmp_path / "short.dat")
+    lines = path.read_text().splitlines()
+    fields = lines[4].split()
+    fields[1] = "1.0e-0x"
+    lines[4] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    output = tmp_path / "short.png"
+    result = run_script("short_plot.py", output, "--run", path, "case", "--title", "case")
+    assert result.returncode == 1
+    assert "not a number" in result.stderr
+    assert not output.exists()
+
+
+def test_short_without_sctl_fails(tmp_path):
+    path = write_short(tmp_path / "short.dat", names=("time", "v(vout)", "v(ctl)"))
+    with pytest.raises(MeasureError, match="lacks sctl"):
+        short_plot.curve(path)
+
+
+def test_short_never_removed_fails(tmp_path):
+    output = tmp_path / "short.png"
+    path = write_short(tmp_path / "short.dat", removed=False)
+    result = run_script("short_plot.py", output, "--run", path, "case", "--title", "case")
+    assert result.returncode == 1
+    assert "short.dat" in result.stderr and "never removed" in result.stderr
+    assert not output.exists()

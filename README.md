@@ -21,9 +21,11 @@ series with CZ makes GATE resistive above about 15 MHz, and the decap's
 series resistance makes VOUT resistive at the crossover of the Miller
 loop (doc/design_review.rst, section 4). A load-step boost, ldo_boost,
 compares VOUT with a 0.25 us copy of itself and drives GATE up or down
-while the two differ, so that the pass device is not cut off when the
-load is released (doc/design_notes.rst, 1.9). It is idle at rest and off
-in calibration and soft start.
+once the two differ by more than about 16 mV, so that the pass device is
+not cut off when the load is released. Its drivers are cut off at rest.
+It is held at rest in calibration and soft start and while its input
+REST is high, and for 0.1 us after each (doc/design_notes.rst, 1.9 and
+1.11).
 
 ```
                 VIN (1.20 to 1.32 V)
@@ -52,7 +54,7 @@ The blocks and their files are listed in the table below.
 | ldo_trim_dac | spice/ldo_trim_dac.spice, layout/ldo_trim_dac.tcl | 5 binary bits, the CAL-steered half unit and a unit-geometry reference, drawn |
 | ldo_latch | spice/ldo_latch.spice, layout/ldo_latch.tcl | PMOS-input StrongARM with SR latch and STROBE, drawn |
 | ldo_calsw | spice/ldo_calsw.spice | INN to VREF in calibration, to TAP in run, HOLDB and SOFTB |
-| ldo_boost | spice/ldo_boost.spice | load-step boost on GATE, inside larldo_core, off in calibration and soft start |
+| ldo_boost | spice/ldo_boost.spice | load-step boost on GATE, inside larldo_core, drivers cut off at rest, held after a large event |
 | larldo_analog | spice/larldo_analog.spice | top level, wiring only |
 | larldo_sar | rtl/larldo_sar.sv | calibration sequence and search |
 
@@ -193,13 +195,14 @@ flow take no corner, so their command has none.
 | psrr | benches/psrr.sp | | psrr, psrr_stretch | `signoff sim signoff/larldo.toml psrr --corner ss_105C_1v20` |
 | noise | benches/noise.sp | | noise, noise_stretch | `signoff sim signoff/larldo.toml noise --corner ss_105C_1v20` |
 | wake | benches/wake.sp | benches/wake_measure.py | wake, function_typical, function | `signoff sim signoff/larldo.toml wake --corner tt_27C_1v26` |
-| loop | benches/loop.sp | benches/tian.py | phase_margin, gain_margin, loop_dip | `signoff sim signoff/larldo.toml loop --corner ff_m40C_1v32` |
+| loop | benches/loop.sp | benches/tian.py | phase_margin, phase_margin_idle, phase_margin_mismatch, gain_margin, loop_dip | `signoff sim signoff/larldo.toml loop --corner ff_m40C_1v32` |
 | iq | benches/iq.sp | | quiescent | `signoff sim signoff/larldo.toml iq --corner ff_105C_1v32` |
 | cal | benches/cal.py | | accuracy, accuracy_mismatch, untrimmed_error, held_trim, held_trim_mismatch, search_slip, search_slip_mismatch, search_margin | `signoff sim signoff/larldo.toml cal --corner tt_27C_1v26` |
 | step | benches/step.sp | benches/step_measure.py | step_undershoot, step_overshoot, step_ring | `signoff sim signoff/larldo.toml step --corner ss_m40C_1v20` |
 | step_small | benches/step_small.sp | benches/step_measure.py | ring_decay | `signoff sim signoff/larldo.toml step_small --corner ss_m40C_1v20` |
 | ripple | benches/ripple.sp | | limit_cycle | `signoff sim signoff/larldo.toml ripple --corner ss_105C_1v20` |
-| boost | benches/boost.sp | | boost_pull_up, boost_pull_down, boost_supply | `signoff sim signoff/larldo.toml boost --corner ss_105C_1v20` |
+| boost | benches/boost.sp | | boost_pull_up, boost_pull_down, boost_supply, boost_forced, boost_threshold, boost_rest_mismatch, boost_margin_mismatch, boost_supply_mismatch | `signoff sim signoff/larldo.toml boost --corner ss_105C_1v20` |
+| short | benches/short.sp | benches/short_measure.py | short_recovery, short_sag, short_peak | `signoff sim signoff/larldo.toml short --corner ss_105C_1v20 --at iload=5m` |
 | latch | benches/latch.sp | | latch_high, latch_low, latch_delay | `signoff sim signoff/larldo.toml latch --corner ss_m40C_1v20` |
 | dac | benches/dac.sp | benches/dac_measure.py | dac_range, dac_step | `signoff sim signoff/larldo.toml dac --corner ff_105C_1v32` |
 | sar_bench | tb/run_sar_tb.sh larldo_sar_tb failures | | sar_bench | `signoff sim signoff/larldo.toml sar_bench` |
