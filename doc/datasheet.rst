@@ -385,10 +385,10 @@ curve-psrr``).
 
 The loop is broken by a Tian probe on the GATE wire between ldo_ea and
 ldo_pass, which every loop passes, with the load-step boost present and
-idle. At tt_27C_1v26 the phase margin is 60.8 degrees at 0.1 mA and 62.9
-degrees at 5 mA, and at ss_m40C_1v20 it is 52.8 and 69.2 degrees (loop
-bench, ``make curve-loop``). At 0.1 mA the phase comes within 32.2
-degrees of -180 at tt_27C_1v26 and 30.4 degrees at ss_m40C_1v20 where
+idle. At tt_27C_1v26 the phase margin is 61.9 degrees at 0.1 mA and 63.3
+degrees at 5 mA, and at ss_m40C_1v20 it is 54.6 and 70.7 degrees (loop
+bench, ``make curve-loop``). At 0.1 mA the phase comes within 32.3
+degrees of -180 at tt_27C_1v26 and 30.6 degrees at ss_m40C_1v20 where
 the loop gain is still above 0 dB (dip_deg).
 
 .. image:: loop.png
@@ -396,13 +396,14 @@ the loop gain is still above 0 dB (dip_deg).
 6.4 Load steps
 --------------
 
-A step from 0.1 to 5 mA in 20 ns dips VOUT by 31.0 mV at tt_27C_1v26 and
-38.2 mV at ss_m40C_1v20, and the release raises it by 39.7 and 40.8 mV
-(step bench, ``make curve-step``). The second peak of the release is 0.14
-and 0.17 of the first at those corners, within the own row step_ring (at
-most 0.25). The own rows step_undershoot and step_overshoot (at most
-40 mV) are missed at ss_m40C_1v20 (the rise) and ss_105C_1v20 (both),
-and stand on the pending list (section 6.7).
+A step from 0.1 to 5 mA in 20 ns dips VOUT by 30.3 mV at tt_27C_1v26 and
+37.8 mV at ss_m40C_1v20, and the release raises it by 36.6 and 50.7 mV
+(step bench in ``signoff run signoff/larldo.toml``, the runs that ``make
+curve-step`` plots). The second peak of the release is 0.14 and 0.11 of
+the first at those corners, within the own row step_ring (at most 0.25).
+The own rows step_undershoot and step_overshoot (at most 40 mV) are
+missed at ss_m40C_1v20 (the rise) and ss_105C_1v20 (both, 47.3 and
+60.9 mV), and stand on the pending list (section 6.7).
 
 .. image:: step.png
 
@@ -464,29 +465,77 @@ the supply column is the larger of a 60 mV supply step up and down, and
 the threshold is the copy's error where a driver first reaches 1 uA on a
 slow ramp, the nearer side.
 
-@BOOST_TABLE@
+.. list-table:: Boost currents on GATE, boost bench, schematic
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
 
-With 30 mismatch samples the rest current stays within @REST_MC@ uA and
-the threshold within @MARGIN_SS@ mV at ss_m40C_1v20 and @MARGIN_FF@ mV
-at ff_105C_1v32, so its mean is @SIGMAS@ sample sigmas or more from rest.
-The phase margin at ff_105C_1v32, 5 mA, is @PM_MC@ deg over 30 samples
+   * - Corner
+     - at rest (uA)
+     - up (uA)
+     - down (uA)
+     - supply (uA)
+     - threshold (mV)
+   * - tt_27C_1v26
+     - 0.000
+     - 4.62
+     - 7.67
+     - 0.118
+     - 13.5
+   * - ss_m40C_1v20
+     - 0.000
+     - 3.59
+     - 8.18
+     - 0.110
+     - 16.8
+   * - ss_105C_1v20
+     - 0.001
+     - 3.40
+     - 6.50
+     - 0.111
+     - 12.3
+   * - ff_m40C_1v32
+     - 0.001
+     - 5.88
+     - 8.09
+     - 0.124
+     - 14.3
+   * - ff_105C_1v32
+     - 0.019
+     - 6.57
+     - 7.54
+     - 0.141
+     - 9.0
+
+With 30 mismatch samples the rest current stays within 0.03 uA and
+the threshold within 12.3 to 20.4 mV at ss_m40C_1v20 and 5.2 to 11.2 mV
+at ff_105C_1v32, so its mean is 9.0 and 5.5 sample sigmas from rest.
+The phase margin at ff_105C_1v32, 5 mA, is 58.6 to 59.7 deg over 30 samples
 (loop bench).
 
 The curve below shows the large step at ss_105C_1v20, where the step rows
 are worst, with the boost and in a copy of the tree with its instance
 taken out (step bench, ``make curve-boost``, ldo_ea, ldo_trim_dac and
-ldo_latch extracted). @BOOST_CURVE@
+ldo_latch extracted). The release rises by 86.0 mV and rings with a second peak of
+0.27 of the first without the boost, and by 60.9 mV with a second peak of
+0.08 with it. The dip of the load rise is 47.4 and 47.3 mV, because on a
+20 ns edge VOUT first falls by the decap resistance times the load ramp,
+before the boost has passed its threshold.
 
 .. image:: boost.png
 
-@BOOST_COST@
+The boost draws 25.9 uA from the supply at tt_27C_1v26 with no load (iq
+bench, 379.29 uA with it and 353.35 uA with its instance taken out), and
+moves the output noise at 1 MHz by less than 0.01 nV/rtHz (noise bench,
+17.503 against 17.504 nV/rtHz at ss_105C_1v20, 0.1 mA). Its drivers are
+cut off at rest, so the loop bench reads the same phase margin with and
+without it, 54.6 deg or more at every corner and both loads.
 
 6.8 Output short
 ----------------
 
 The short bench holds VOUT to ground through 1 Ohm for 3 us in run mode
 and releases it, with the boost present and no current limit. The pass
-device then carries @SHORT_LEVEL@ mA into 1 Ohm, and the boost's pairs,
+device then carries 29 to 66 mA into 1 Ohm, and the boost's pairs,
 with their gates near VSS, are off. On the release VOUT jumps across the
 decap's resistance toward VIN and returns as the load and the divider
 discharge the decap. The copy has followed VOUT down, so the rise side
@@ -496,7 +545,65 @@ the last entry of VOUT into 1.000 V +-1%, the peak and the lowest VOUT
 after its first return to 0.990 V (short bench in ``signoff run
 signoff/larldo.toml``, ldo_ea, ldo_trim_dac and ldo_latch extracted).
 
-@SHORT_TABLE@
+.. list-table:: Release of a 3 us short, short bench
+   :header-rows: 1
+   :widths: 22 14 18 18 18
+
+   * - Corner
+     - load
+     - back within 1% (us)
+     - peak (mV)
+     - lowest after return (mV)
+   * - tt_27C_1v26
+     - 0.1 mA
+     - 0.082
+     - 1254
+     - 814
+   * - tt_27C_1v26
+     - 5 mA
+     - 0.057
+     - 1176
+     - 800
+   * - ss_m40C_1v20
+     - 0.1 mA
+     - 0.094
+     - 1194
+     - 843
+   * - ss_m40C_1v20
+     - 5 mA
+     - 0.063
+     - 1093
+     - 901
+   * - ss_105C_1v20
+     - 0.1 mA
+     - 0.091
+     - 1193
+     - 845
+   * - ss_105C_1v20
+     - 5 mA
+     - 0.378
+     - 1076
+     - 969
+   * - ff_m40C_1v32
+     - 0.1 mA
+     - 0.084
+     - 1316
+     - 803
+   * - ff_m40C_1v32
+     - 5 mA
+     - 0.044
+     - 1264
+     - 762
+   * - ff_105C_1v32
+     - 0.1 mA
+     - 0.068
+     - 1315
+     - 834
+   * - ff_105C_1v32
+     - 5 mA
+     - 0.047
+     - 1256
+     - 815
 
 The curve below shows the release at ss_105C_1v20 and tt_27C_1v26
 (``make curve-short``).

@@ -419,8 +419,8 @@ diodes leak and the rppd ladder is lowest.
 The strength of the drivers and the tail current were then chosen on the
 step bench, aimed at ss_105C_1v20. The table below gives the versions
 run in a scratch copy with every block from its schematic, which reads
-about 2 mV lower at ss_105C_1v20 than with the three drawn blocks
-extracted (1.12). The pull columns
+about 2 mV lower at ss_105C_1v20 than the whole run with the three drawn
+blocks extracted. The pull columns
 are the boost bench's mean over the first 10 ns of a 40 mV VOUT edge of
 4 ns, and the margin is the nearer side's copy error where a driver
 reaches 1 uA. Versions were run at ss_105C_1v20, ss_m40C_1v20 and
@@ -442,7 +442,7 @@ ff_105C_1v32, and the committed one at every corner.
    10 uA, 14 mV, as above      45.3, 46.5 mV  35.6, 55.0 mV   7.2, 4.7      4.9 mV      0.135
    10 uA, 18 mV, as above      45.3, 56.5 mV  35.6, 63.3 mV   2.8, 2.6      9.4 mV      0.163
    10 uA, 16 mV, 0.9/0.13 and  45.4, 51.8 mV  35.6, 56.5 mV   4.8, 7.8      9.0 mV      0.135
-   1.2/0.13 um (committed)
+   1.2/0.13 um
    ==========================  =============  ==============  ============  ==========  =====
 
 The dip at ss_105C_1v20 is 45.3 mV in every version. It is over within
@@ -453,12 +453,13 @@ node must move about 0.2 V on 20 to 30 fF with an excess of a few uA.
 The strong drivers answer late and overshoot, so the release rises more
 and rings. A tail of 10 uA makes the pairs decide sooner and lowers the
 rise, but leaves the margin at ff_105C_1v32 at 4.9 mV, under five sample
-sigmas. The committed version takes 16 mV of threshold, a bleed of
-0.4 uA at NU (the rise side's first turned-over node, where the leak of
-the short diode above it collects at 105 C) and a pull-down of four
-times NX. The release at ss_105C_1v20 rises 51.8 mV against 60.5 mV with
-the boost of 1.9, and the dip is unchanged, so step_undershoot and
-step_overshoot stay in signoff/pending. A smaller pair (6/2.4 um) and
+sigmas. The last version of the table takes 16 mV of threshold, a bleed
+of 0.4 uA at NU (the rise side's first turned-over node, where the leak
+of the short diode above it collects at 105 C) and a pull-down of four
+times NX, and gave 51.8 mV of rise at ss_105C_1v20. The committed
+version adds a bound of about 60 uA to each driver (1.12), which gives
+back some of the rise: 60.9 mV of rise and 47.3 mV of dip at ss_105C_1v20, 50.7 and 37.8 mV at ss_m40C_1v20, and a ring of 0.20 at worst (ff_m40C_1v32) in the whole run with the three drawn blocks extracted. The dip is unchanged, so
+step_undershoot and step_overshoot stay in signoff/pending. A smaller pair (6/2.4 um) and
 load (4/3.6 um) with less capacitance on XU gave 36.5 mV of dip, but at
 105 C its loads took 0.64 V and left the pair in triode, and both drivers
 conducted at rest. It was not taken.

@@ -259,9 +259,9 @@ from their schematics, unless a row says otherwise.
      - loop.dip_deg printed by tian.py (stretch row loop_dip, 30 deg).
        Divider 5 kOhm and decap resistance about 65 Ohm (R22). Load-step
        boost ldo_boost (doc/design_notes.rst, 1.8 and 1.9)
-     - loop: dip 27.5 deg or more, the stretch row missed at
-       ff_m40C_1v32, 0.1 mA. step: ring ratio 0.136 to 0.171, step_ring
-       met. Dip and rise of the large step 47.4 and 60.5 mV at
+     - loop: dip 27.7 deg or more, the stretch row missed at
+       ff_m40C_1v32, 0.1 mA. step: ring ratio 0.08 to 0.20, step_ring
+       met. Dip and rise of the large step 47.3 and 60.9 mV at
        ss_105C_1v20 against the own rows of 40 mV (pending)
    * - R22
      - Phase margin 46.6 deg at ss_m40C_1v20, 0.1 mA, with no room for
@@ -271,8 +271,8 @@ from their schematics, unless a row says otherwise.
        and the decap resistors at l=1.7u (about 65 Ohm in all), then the
        boost added and read idle (doc/design_notes.rst, 1.8)
      - loop at every corner and both loads: 55.3 deg or more without
-       the boost, 51.7 deg or more with it (ff_105C_1v32, 5 mA); gain
-       margin 15.2 dB or more. Met
+       the boost, 54.6 deg or more with the boost of section 5 present
+       and idle (ss_m40C_1v20, 0.1 mA); gain margin 15.2 dB or more. Met
    * - R24
      - Blocks placed at the larldo_analog level would be outside the
        loop bench, which opens the GATE wire between larldo_core and
@@ -280,9 +280,10 @@ from their schematics, unless a row says otherwise.
      - Blocks
      - ldo_boost is placed in larldo_core, so its GATE drivers sit on
        the amplifier's side of the break and its sense pair on VOUT
-     - loop at every corner and both loads with the boost present: its
-       idle transconductance costs 8.0 deg at ff_105C_1v32, 5 mA, which
-       the bench reads. Met
+     - loop at every corner and both loads with the boost present. The
+       first boost's idle transconductance cost 8.0 deg at ff_105C_1v32,
+       5 mA. The boost of section 5 is cut off at rest and costs none.
+       Met
 
 5 Findings on the load-step boost
 =================================
@@ -312,8 +313,8 @@ schematic, with ldo_ea, ldo_trim_dac and ldo_latch extracted.
        rail by a bleed, and the threshold is set by the ladder, not by
        the drivers' bias
      - Own rows boost_rest_mismatch and phase_margin_mismatch with 30
-       samples: rest current at most 0.03 uA in every sample at
-       ss_m40C_1v20 and ff_105C_1v32, phase margin 64.7 to 65.6 deg at
+       samples: rest current at most 0.025 uA in every sample at
+       ss_m40C_1v20 and ff_105C_1v32, phase margin 58.6 to 59.7 deg at
        ff_105C_1v32, 5 mA. Met
    * - R28
      - A 1 Ohm short held for 3 us left the copy near 50 mV, and on the
@@ -327,8 +328,10 @@ schematic, with ldo_ea, ldo_trim_dac and ldo_latch extracted.
        taken out, because it made the operating point fail
        (doc/design_notes.rst, 1.12)
      - short bench at every corner and both loads, own row
-       short_recovery (at most 1 us): 0.04 to 0.30 us, worst
-       ss_105C_1v20, 5 mA, lowest VOUT after the first return 988.8 mV.
+       short_recovery (at most 1 us): 0.044 to 0.378 us, worst
+       ss_105C_1v20, 5 mA. VOUT peaks at 1.08 to 1.32 V on the release
+       and comes back through 0.76 to 0.97 V, the amplifier's own
+       recovery with no current limit.
        With REST high a 40 mV VOUT step moves at most 0.07 uA (own row
        boost_forced). Met
    * - R29
@@ -337,14 +340,15 @@ schematic, with ldo_ea, ldo_trim_dac and ldo_latch extracted.
        105 C
      - Margin
      - Pairs of 14 um2 a device (sigma 1.45 mV with the loads 1.7 mV at
-       VOUT), threshold of 14 mV from 3 uA in an rppd ladder, which does
+       VOUT), threshold of 16 mV from 3 uA in an rppd ladder, which does
        not grow with temperature
      - boost bench, copy error where a driver reaches 1 uA, 30 samples:
-       14.7 to 18.7 mV (sigma 1.08 mV) at ss_m40C_1v20 and 7.3 to
-       11.4 mV (sigma 1.19 mV) at ff_105C_1v32. The action threshold
+       12.3 to 20.4 mV (sigma 1.86 mV) at ss_m40C_1v20 and 5.2 to
+       11.2 mV (sigma 1.53 mV) at ff_105C_1v32, means 9.0 and 5.5 sample
+       sigmas from rest. The action threshold
        at 105 C is the lower one, because the drivers' small diodes leak
        and the ladder is lowest at ff. Own row boost_margin_mismatch
-       (sigma over mean at most 0.2) met
+       (sigma over mean at most 0.2) met, 0.18 at ff_105C_1v32
    * - R30
      - No row held the rest current, boost_pull_up averaged over 100 ns
        and passed where the step rows missed, and a clean run of 30
@@ -354,10 +358,10 @@ schematic, with ldo_ea, ldo_trim_dac and ldo_latch extracted.
        (sigma over mean) and the supply step at ss_m40C_1v20 and
        ff_105C_1v32, and the phase margin at ff_105C_1v32. The pull rows
        are taken over the first 10 ns of a 4 ns VOUT edge
-     - The mismatch rows are met. The pull rows miss in the new window
-       (1.3 and 1.7 uA at worst against 2.5 and 4.5 uA), as do the step
-       rows at the slow corners, and stand on the pending list with three
-       recorded strengths (design notes, 1.11)
+     - The mismatch rows are met. The pull rows are met in the new
+       window, 3.40 and 6.50 uA at worst (ss_105C_1v20). The step rows
+       still miss at ss_105C_1v20 (47.3 and 60.9 mV) and stand on the
+       pending list with the versions recorded in design notes, 1.11
 
 4 Changes to the architecture
 =============================
