@@ -174,9 +174,9 @@ CURVE_PLOT    := $(VENV)/bin/python benches
 CURVE_NETLIST := schematic with ldo_ea, ldo_trim_dac and ldo_latch extracted
 COMMA         := ,
 
-.PHONY: curves curve-psrr curve-loop curve-step curve-step-small curve-noise curve-dac curve-boost curve-short
+.PHONY: curves curve-psrr curve-loop curve-step curve-step-small curve-noise curve-dac curve-boost curve-short curve-limit
 
-curves: curve-psrr curve-loop curve-step curve-step-small curve-noise curve-dac curve-boost curve-short
+curves: curve-psrr curve-loop curve-step curve-step-small curve-noise curve-dac curve-boost curve-short curve-limit
 
 curve-psrr: venv layout
 	$(call CURVE_SIM,psrr,tt_27C_1v26,--at iload=5m)
@@ -260,6 +260,20 @@ curve-short: venv layout
 	    --run $(call CURVE_RUN,short,tt_27C_1v26,5m,short.dat) "tt_27C_1v26, 5 mA" \
 	    --run $(call CURVE_RUN,short,ss_105C_1v20,100u,short.dat) "ss_105C_1v20, 0.1 mA" \
 	    --title "short bench, VOUT shorted through 1 Ohm for 3 us and released, ss_105C_1v20 and tt_27C_1v26, 5 and 0.1 mA, $(CURVE_NETLIST)"
+
+curve-limit: venv layout
+	$(call CURVE_SIM,limit,tt_27C_1v26)
+	$(call CURVE_SIM,limit,ss_m40C_1v20)
+	$(call CURVE_SIM,limit,ss_105C_1v20)
+	$(call CURVE_SIM,limit,ff_m40C_1v32)
+	$(call CURVE_SIM,limit,ff_105C_1v32)
+	$(CURVE_PLOT)/limit_plot.py doc/limit.png \
+	    --run $(call CURVE_RUN,limit,tt_27C_1v26,,limit.dat) "tt_27C_1v26" \
+	    --run $(call CURVE_RUN,limit,ss_m40C_1v20,,limit.dat) "ss_m40C_1v20" \
+	    --run $(call CURVE_RUN,limit,ss_105C_1v20,,limit.dat) "ss_105C_1v20" \
+	    --run $(call CURVE_RUN,limit,ff_m40C_1v32,,limit.dat) "ff_m40C_1v32" \
+	    --run $(call CURVE_RUN,limit,ff_105C_1v32,,limit.dat) "ff_105C_1v32" \
+	    --title "limit bench, VOUT against a resistive load from 0.1 mA to a 1 Ohm short, run mode with the code held, five corners, $(CURVE_NETLIST)"
 
 # ----------------------------------------------------------------------------
 # Results tables of the datasheet and the README, from the last full run

@@ -18,6 +18,7 @@ from wrdata import MeasureError, bare_name, read_table, read_transient, time_ave
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 TOP = "spice/larldo_analog.spice"
 SUPPLIES = "benches/supplies.inc"
+STATIC_LOGIC = "benches/static_logic.inc"
 SAR_COSIM = "benches/larldo_sar_cosim.inc"
 SAR_VVP = "build/rtl/larldo_sar_cosim.vvp"
 VVP_MARK = "$ROOT/build/rtl/larldo_sar_cosim.vvp"
@@ -52,6 +53,16 @@ LATCH_SPAN = 4e-3
 LATCH_STEPS = 16
 LATCH_START = 0.75e-6
 LATCH_HOLD = 200e-9
+
+# Load sweep of the limit, 63 uS to a 1 Ohm short, 200 steps a decade. One
+# sweep is used, not a few operating points, because each point starts from
+# the one before and so follows the loop into the limit, and the onset is
+# read between neighbouring points.
+LIMIT_FROM = -4.2
+LIMIT_STEP = 0.005
+LIMIT_DROP = 0.01
+SHORT_SIEMENS = 1.0
+OVERLOAD_V = 0.5
 
 # transistor wake: EN at 1 us, READY near 13 us, VOUT averaged over the
 # last microsecond and compared with the microsecond before
@@ -123,11 +134,17 @@ def pass_deck(setup, vdd):
     text += "\n" + _supply(vdd) + f"""
 VGATE  GATE   0      0
 VOUTS  VOUT   0      {TARGET_V:g}
-XPASS  VIN    GATE   VOUT   VIN    VIN    ldo_pass
+XPASS  VIN    GATE   VOUT   VIN    VIN    ILIM   ldo_pass
+
+* The replica's drain is held at VOUT, as ldo_limit holds it, on a source of
+* its own, so that its current, which ldo_limit returns to VSS, stays out of
+* the pass current.
+VILIM  ILIM   0      {TARGET_V:g}
 """
     lines = []
     for name, level in (("pass_nominal.dat", TARGET_V), ("pass_high.dat", TARGET_V + VOUT_STEP)):
         lines += [f"alter vouts dc = {level:g}",
+                  f"alter vilim dc = {level:g}",
                   f"dc VGATE 0 {vdd:g} {PASS_STEP:g}",
                   "let pass_current = i(vouts)",
                   f"wrdata {name} pass_current",
@@ -259,6 +276,29 @@ XLOAD  OUTB   OUT    VIN    0      sg13g2_buf_1
     return text + _control([f"tran 1n {fall_end + CLOCK_PERIOD:g} 0 2n",
                             "let split = v(ina) - v(inb)",
                             "wrdata latch.dat v(clk) v(out) split"])
+
+
+def limit_deck(setup, stdcell):
+    """The whole regulator in run mode, code held, on a rising load conductance."""
+    root = setup["root"]
+    text = _head("model limit - whole regulator on a resistive load", setup, stdcell)
+    text += f"""
+.param iload=0 vin_ac=0 vref_ac=0 vin_start=1
+.include {os.path.join(root, SUPPLIES)}
+XDUT   VIN 0 VOUT SENSE VREF IBIAS EN CLK CAL SOFT STROBE T4 T3 T2 T1 T0 CMP
++      larldo_analog
+.include {os.path.join(root, TOP)}
+.include {os.path.join(root, STATIC_LOGIC)}
+RSNS   VOUT   SENSE  {SENSE_R:g}
+
+* load conductance, 10 ** v(gexp) siemens
+VGEXP  GEXP   0      dc {LIMIT_FROM:g}
+BGLOAD GLOAD  0      V = pow(10, v(gexp))
+BLOAD  VOUT   0      I = v(vout) * v(gload)
+"""
+    return text + _control([f"dc VGEXP {LIMIT_FROM:g} {np.log10(SHORT_SIEMENS):g} {LIMIT_STEP:g}",
+                            "let conductance = v(gload)", "let supply = -i(vsup)",
+                            "wrdata limit.dat v(vout) conductance supply"])
 
 
 def wake_deck(setup, load, stdcell, cosim_vvp):
@@ -432,6 +472,14 @@ def ea_parameters(run_dir):
             "split_full": split_full, "split_light": split_light, "i_max": i_max, "tau1": tau1}
 
 
+def limit_parameters(run_dir, r_divider):
+    vout, conductance, supply = columns(os.path.join(run_dir, "limit.dat"), ("vout", "conductance", "supply"),
+                                        "load sweep", min_lines=20)
+    values = extract.load_line(conductance, vout, supply, r_divider, LIGHT_LOAD, LIMIT_DROP, SHORT_SIEMENS)
+    values["overload"] = extract.crossing(conductance, vout, OVERLOAD_V, "VOUT at the overload")
+    return values
+
+
 def latch_parameters(run_dir, vdd):
     time, waves = read_transient(os.path.join(run_dir, "latch.dat"), ("clk", "out", "split"), "latch ramp")
     clk, out, split = waves["clk"], waves["out"], waves["split"]
@@ -452,22 +500,26 @@ MODEL_ARGS = ("vin", "ratio", "r_divider", "c_out", "pass_vout", "gate_full", "g
               "pass_gout_full", "vos", "a1", "gm1", "vin_full", "vin_light", "i_max", "tau1",
               "i_bit0", "i_bit1", "i_bit2", "i_bit3", "i_bit4", "i_half", "latch_offset", "latch_delay")
 
+# The limit's set is optional in the model, which then has no ceiling, so the
+# calibration sweeps, which pass MODEL_ARGS alone, run without it.
+LIMIT_ARGS = ("i_quiescent", "limit_vout", "limit_onset", "short_vout", "limit_short", "limit_extra")
 
-def model_arguments(values, vref, load, offset=0.0):
-    missing = [name for name in MODEL_ARGS if name not in values]
+
+def model_arguments(values, vref, load, offset=0.0, conductance=0.0):
+    missing = [name for name in MODEL_ARGS + LIMIT_ARGS if name not in values]
     if missing:
         raise ModelError(f"no value for {' '.join(missing)}")
-    lines = [f"+{name}={values[name]:.9e}" for name in MODEL_ARGS]
-    lines += [f"+vref={vref:.9e}", f"+iload={load:.9e}", f"+offset={offset:.9e}",
+    lines = [f"+{name}={values[name]:.9e}" for name in MODEL_ARGS + LIMIT_ARGS]
+    lines += [f"+vref={vref:.9e}", f"+iload={load:.9e}", f"+gload={conductance:.9e}", f"+offset={offset:.9e}",
               f"+en_time={EN_TIME * 1e9:.6g}", f"+stop_time={WAKE_STOP * 1e9:.6g}",
               f"+average_time={AVERAGE_S * 1e9:.6g}"]
     return lines
 
 
-def run_model(run_dir, root, arguments, iverilog="iverilog", vvp="vvp"):
-    with open(os.path.join(run_dir, "model.args"), "w") as handle:
+def run_model(run_dir, root, arguments, name="model", iverilog="iverilog", vvp="vvp"):
+    with open(os.path.join(run_dir, name + ".args"), "w") as handle:
         handle.write("\n".join(arguments) + "\n")
-    compiled = os.path.join(run_dir, "model.vvp")
+    compiled = os.path.join(run_dir, name + ".vvp")
     build = subprocess.run([iverilog, "-g2012", "-Wall", "-s", "larldo_model_tb", "-o", compiled,
                             *[os.path.join(root, source) for source in MODEL_SOURCES]],
                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -475,10 +527,10 @@ def run_model(run_dir, root, arguments, iverilog="iverilog", vvp="vvp"):
         raise ModelError("iverilog: " + build.stdout.strip())
     run = subprocess.run([vvp, "-n", compiled, *arguments], cwd=run_dir,
                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    with open(os.path.join(run_dir, "model.log"), "w") as handle:
+    with open(os.path.join(run_dir, name + ".log"), "w") as handle:
         handle.write(run.stdout)
     if run.returncode != 0 or "FATAL" in run.stdout or "ERROR" in run.stdout:
-        raise ModelError("the model run failed, see model.log")
+        raise ModelError(f"the model run failed, see {name}.log")
     return model_figures(run.stdout)
 
 
@@ -488,7 +540,7 @@ def model_figures(text):
         name, separator, value = line.partition(" = ")
         if separator and name.startswith("model_"):
             found[name.strip()] = _number(value.strip(), name.strip())
-    for name in ("model_vout", "model_code", "model_ready_us"):
+    for name in ("model_vout", "model_code", "model_ready_us", "model_vin_ma"):
         if name not in found:
             raise ModelError(f"the model printed no {name}")
     return found
@@ -559,11 +611,18 @@ def extract_blocks(setup, vdd, vref, load, stdcell, ngspice):
     run_ngspice(run_dir, "latch", latch_deck(setup, vdd, (level_a + level_b) / 2, r_source,
                                              values["tau1"] / r_source, stdcell), ngspice)
     values.update(latch_parameters(run_dir, vdd))
+
+    run_ngspice(run_dir, "limit", limit_deck(setup, stdcell), ngspice)
+    values.update(limit_parameters(run_dir, values["r_divider"]))
     return values
 
 
-def report(values, model, transistor):
-    """Figure lines, name and value in the units of the name."""
+def report(values, model, transistor, short, overload):
+    """Figure lines, name and value in the units of the name.
+
+    SHORT and OVERLOAD hold the model's figures on a 1 Ohm load and on the
+    load that brings the transistors' VOUT to OVERLOAD_V.
+    """
     diff = (model["model_vout"] - transistor["vout"]) * 1e3
     lines = [
         ("vout_diff_mv", abs(diff)),
@@ -597,7 +656,18 @@ def report(values, model, transistor):
     lines += [("i_half_na", values["i_half"] * 1e9),
               ("latch_offset_mv", values["latch_offset"] * 1e3),
               ("latch_up_down_mv", values["latch_up_down"] * 1e3),
-              ("latch_delay_ns", values["latch_delay"] * 1e9)]
+              ("latch_delay_ns", values["latch_delay"] * 1e9),
+              ("onset_ma", values["onset_load"] * 1e3),
+              ("limit_onset_ma", values["limit_onset"] * 1e3),
+              ("limit_short_ma", values["limit_short"] * 1e3),
+              ("quiescent_ua", values["i_quiescent"] * 1e6),
+              ("limit_extra_ua", values["limit_extra"] * 1e6),
+              ("short_mv", values["short_vout"] * 1e3),
+              ("short_model_mv", short["model_vout"] * 1e3),
+              ("short_ma", values["short_supply"] * 1e3),
+              ("short_model_ma", short["model_vin_ma"]),
+              ("overload_ohm", 1 / values["overload"]),
+              ("overload_model_mv", overload["model_vout"] * 1e3)]
     return [f"{name} = {value:.6g}" for name, value in lines]
 
 
@@ -625,6 +695,10 @@ def main(argv=None):
 
         values = extract_blocks(setup, vdd, vref, args.load, stdcell, args.ngspice)
         model = run_model(setup["run_dir"], root, model_arguments(values, vref, args.load))
+        short = run_model(setup["run_dir"], root, model_arguments(values, vref, 0.0, conductance=SHORT_SIEMENS),
+                          name="model_short")
+        overload = run_model(setup["run_dir"], root, model_arguments(values, vref, 0.0, conductance=values["overload"]),
+                             name="model_overload")
 
         # ngspice lowers the case of the deck, paths included, so the SAR is
         # copied into the run folder and named from there
@@ -639,7 +713,7 @@ def main(argv=None):
         return 1
 
     print(f"model against transistors at VIN {vdd:g} V and {args.load * 1e3:g} mA")
-    for line in report(values, model, transistor):
+    for line in report(values, model, transistor, short, overload):
         print(line)
     return 0
 

@@ -110,7 +110,7 @@ def main(argv=None):
     with open(os.path.join(run_dir, "model.args"), "w") as handle:
         handle.write("\n".join(arguments) + "\n")
     print(f"block runs of {os.path.basename(source)} at {args.temp:g} C, VIN {args.vin:g} V")
-    for name in model.MODEL_ARGS:
+    for name in model.MODEL_ARGS + model.LIMIT_ARGS:
         print(f"{name} = {values[name]:.6g}")
     return 0
 

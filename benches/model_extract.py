@@ -80,6 +80,58 @@ def pass_point(gate, current, current_high, step_v, target, what):
 
 
 # ----------------------------------------------------------------------------
+# Current limit
+# ----------------------------------------------------------------------------
+
+def load_line(conductance, vout, supply, r_divider, light, drop, short_conductance):
+    """Onset and short point of the current limit from a load sweep.
+
+    The load conductance rises along the sweep and SUPPLY is the VIN
+    current. The onset is where VOUT has fallen by the fraction DROP of its
+    level at the LIGHT load current, and the sweep must end on
+    SHORT_CONDUCTANCE. The pass current is that of the load and the divider,
+    and the rest of the VIN current is the regulator's own.
+    """
+    conductance, vout = _checked(conductance, vout, "load sweep")
+    _, supply = _checked(conductance, supply, "load sweep")
+    if conductance[0] <= 0 or r_divider <= 0:
+        raise MeasureError(f"load sweep: conductance from {conductance[0]:g} S with a divider of {r_divider:g} Ohm")
+    load = vout * conductance
+    passing = load + vout / r_divider
+    own = supply - passing
+
+    def between(values, index, fraction):
+        return float(values[index - 1] + fraction * (values[index] - values[index - 1]))
+
+    # light point
+    heavier = np.flatnonzero(load >= light)
+    if heavier.size == 0 or heavier[0] == 0:
+        raise MeasureError(f"load sweep: starts at {load[0]:g} A, not below {light:g} A")
+    start = heavier[0]
+    fraction = (light - load[start - 1]) / (load[start] - load[start - 1])
+    vout_light = between(vout, start, fraction)
+    quiescent = between(own, start, fraction)
+
+    # onset
+    level = (1 - drop) * vout_light
+    below = np.flatnonzero(vout[start:] < level)
+    if below.size == 0:
+        raise MeasureError(f"load sweep: VOUT never falls below {level:.4f} V")
+    index = start + below[0]
+    fraction = (level - vout[index - 1]) / (vout[index] - vout[index - 1])
+    onset = between(load, index, fraction)
+
+    # short
+    if abs(conductance[-1] - short_conductance) > 0.01 * short_conductance:
+        raise MeasureError(f"load sweep: ends at {conductance[-1]:g} S, not at {short_conductance:g} S")
+    if not (0 < vout[-1] < level and passing[-1] > 0 and supply[-1] > passing[-1]):
+        raise MeasureError(f"load sweep: VOUT {vout[-1]:g} V and VIN current {supply[-1]:g} A at the short")
+    return {"onset_load": onset, "limit_vout": level, "limit_onset": onset + level / r_divider,
+            "short_vout": float(vout[-1]), "limit_short": float(passing[-1]), "short_supply": float(supply[-1]),
+            "i_quiescent": quiescent, "limit_extra": float(own[-1]) - quiescent}
+
+
+# ----------------------------------------------------------------------------
 # Error amplifier
 # ----------------------------------------------------------------------------
 

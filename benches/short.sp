@@ -17,6 +17,6 @@ set num_threads=1
 tran 0.5n 9u 0 1n
 set wr_singlescale
 set wr_vecnames
-wrdata short.dat v(vout) v(sctl)
+wrdata short.dat v(vout) v(sctl) i(vsup)
 .endc
 .end

@@ -12,6 +12,7 @@ from wrdata import MeasureError, default_path, read_transient, time_average
 
 WAVE_FILE = "short.dat"
 SIGNALS = ("vout", "sctl")
+SUPPLY = "i(vsup)"
 TARGET_V = 1.000
 BAND_V = 0.010
 MIN_SWING = 0.5
@@ -27,6 +28,15 @@ def read_waves(path):
     """Return time, VOUT and SCTL from a wrdata file."""
     time, waves = read_transient(path, SIGNALS, "short")
     return time, waves["vout"], waves["sctl"]
+
+
+def read_run(path):
+    """Return time, VOUT, SCTL and the VIN current into the regulator."""
+    time, waves = read_transient(path, SIGNALS + (SUPPLY,), "short")
+
+    # i(vsup) counts current into the source's positive node, so the
+    # current delivered to VIN is its negative
+    return time, waves["vout"], waves["sctl"], -waves[SUPPLY]
 
 
 # ----------------------------------------------------------------------------
@@ -96,7 +106,7 @@ def window(time, values, start, stop):
     return np.concatenate((np.interp([start], time, values), values[inside], np.interp([stop], time, values)))
 
 
-def measure(time, vout, sctl):
+def measure(time, vout, sctl, supply):
     removal = removal_edge(time, sctl)
     if time[-1] - removal < MIN_AFTER_S:
         raise MeasureError(f"the run ends {(time[-1] - removal) * 1e6:.3f} us after the removal "
@@ -109,6 +119,12 @@ def measure(time, vout, sctl):
     level = (np.min(sctl) + np.max(sctl)) / 2
     if np.any(sctl[(time >= start) & (time <= removal)] < level):
         raise MeasureError(f"the short is on for less than 0.5 us before its removal at {removal * 1e6:.3f} us")
+
+    # VIN current under the short
+    short_current = time_average(time, supply, start, removal)
+    if short_current <= 0:
+        raise MeasureError(f"the VIN current under the short averages {short_current * 1e3:.4f} mA, "
+                           "not into the regulator")
 
     # extremes
     # vmin starts where VOUT first reaches the lower band edge. The short
@@ -123,6 +139,7 @@ def measure(time, vout, sctl):
         "vmin": float(np.min(window(time, vout, returned, time[-1]))),
         "vpeak": float(np.max(window(time, vout, removal, time[-1]))),
         "short_vout": time_average(time, vout, start, removal),
+        "short_current": short_current,
     }
 
 
@@ -142,8 +159,7 @@ def main(argv=None):
         return 2
 
     try:
-        time, vout, sctl = read_waves(path)
-        result = measure(time, vout, sctl)
+        result = measure(*read_run(path))
     except MeasureError as error:
         print(f"short_measure: {error}", file=sys.stderr)
         return 1
@@ -152,6 +168,7 @@ def main(argv=None):
     print(f"vmin_mv = {result['vmin'] * 1e3:.3f}")
     print(f"vpeak_mv = {result['vpeak'] * 1e3:.3f}")
     print(f"short_vout_mv = {result['short_vout'] * 1e3:.3f}")
+    print(f"short_ma = {result['short_current'] * 1e3:.4f}")
     return 0
 
 

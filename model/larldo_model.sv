@@ -15,11 +15,13 @@ module larldo_model #(
     input  logic       strobe,
     input  real        vref,
     input  real        iload,
+    input  real        gload = 0.0,
     input  real        offset,
     output logic       cmp,
     output real        vout,
     output real        gate,
-    output real        split
+    output real        split,
+    output real        ivin
 );
 
     // VCO load model: the sink lets go below 0.2 V, as on the benches
@@ -34,6 +36,8 @@ module larldo_model #(
     real i_bit [5];
     real i_half;
     real latch_offset, latch_delay;
+    real i_quiescent, limit_vout, limit_onset, short_vout, limit_short, limit_extra;
+    logic has_limit;
 
     task automatic parameter_value(input string name, output real value);
         string format;
@@ -43,7 +47,7 @@ module larldo_model #(
     endtask
 
     // derived
-    real r_load, split_full, split_light, a2, pass_gm, c_miller;
+    real r_load, split_full, split_light, a2, pass_gm, c_miller, limit_slope;
 
     initial begin
         parameter_value("vin",            vin);
@@ -71,6 +75,26 @@ module larldo_model #(
         parameter_value("i_half",         i_half);
         parameter_value("latch_offset",   latch_offset);
         parameter_value("latch_delay",    latch_delay);
+
+        // The limit and the VIN current come as one set. Parameter files
+        // from before the limit hold none of them, and the model then has
+        // no ceiling on the pass current and no quiescent current.
+        has_limit = $test$plusargs("limit_");
+        if (has_limit) begin
+            parameter_value("i_quiescent", i_quiescent);
+            parameter_value("limit_vout",  limit_vout);
+            parameter_value("limit_onset", limit_onset);
+            parameter_value("short_vout",  short_vout);
+            parameter_value("limit_short", limit_short);
+            parameter_value("limit_extra", limit_extra);
+            if (!(limit_vout > short_vout && short_vout >= 0.0 && limit_onset > 0.0 && limit_short > 0.0))
+                $fatal(1, "larldo_model: limit from %g A at %g V to %g A at %g V",
+                       limit_onset, limit_vout, limit_short, short_vout);
+            limit_slope = (limit_onset - limit_short) / (limit_vout - short_vout);
+        end else begin
+            i_quiescent = 0.0;
+            limit_extra = 0.0;
+        end
 
         // first stage
         r_load   = a1 / gm1;
@@ -104,17 +128,51 @@ module larldo_model #(
     // ------------------------------------------------------------------------
     // Loop, advanced in fixed steps
     // ------------------------------------------------------------------------
-    real dt, v_inn, split_target, split_needed, i_need, i_first, slope, floor_slope;
+    real dt, v_inn, split_target, split_needed, i_need, g_need, i_first, slope;
+    real fraction, i_ceiling, g_ceiling, i_pass;
+    logic limited;
+
+    // VOUT after one implicit step, for a net CURRENT into c_out that falls
+    // by CONDUCTANCE per volt of VOUT. The step is implicit because a 1 Ohm
+    // load discharges c_out in 20 ps, far inside STEP_NS.
+    function automatic real vout_after(input real current, input real conductance);
+        return vout + dt * current / (c_out + dt * ((conductance > 0.0) ? conductance : 0.0));
+    endfunction
 
     initial begin
         vout  = 0.0;
         split = 0.0;
         gate  = 0.0;
+        ivin  = 0.0;
         dt    = STEP_NS * 1e-9;
     end
 
     always #(STEP_NS) begin
-        i_need = iload * ((vout < LOAD_KNEE) ? vout / LOAD_KNEE : 1.0) + vout / r_divider;
+        // load and divider
+        if (vout < LOAD_KNEE) begin
+            i_need = iload * vout / LOAD_KNEE;
+            g_need = iload / LOAD_KNEE;
+        end else begin
+            i_need = iload;
+            g_need = 0.0;
+        end
+        i_need += (gload + 1.0 / r_divider) * vout;
+        g_need += gload + 1.0 / r_divider;
+
+        // ceiling of the pass current, straight in VOUT from the short to the onset
+        fraction  = 1.0;
+        i_ceiling = 0.0;
+        g_ceiling = 0.0;
+        if (has_limit) begin
+            fraction = (vout - short_vout) / (limit_vout - short_vout);
+            if (fraction > 1.0)
+                fraction = 1.0;
+            else if (fraction < 0.0)
+                fraction = 0.0;
+            else
+                g_ceiling = limit_slope;
+            i_ceiling = limit_short + fraction * (limit_onset - limit_short);
+        end
 
         // first stage: INN on VREF during calibration, on the divider tap after
         v_inn = cal ? vref : ratio * vout;
@@ -124,11 +182,13 @@ module larldo_model #(
         else
             split_target = 0.0;
 
+        limited = 1'b0;
         if (cal || !en) begin
             // pass gate held at VIN, A and B settle on the first-stage pole
-            split = split + (split_target - split) * dt / tau1;
-            gate  = vin;
-            vout  = vout - i_need * dt / c_out;
+            split  = split + (split_target - split) * dt / tau1;
+            gate   = vin;
+            i_pass = 0.0;
+            vout   = vout_after(-i_need, g_need);
         end else begin
             // Miller loop: A - B stays where the pass device carries the load,
             // and the first stage's current into Cc moves VOUT
@@ -143,19 +203,30 @@ module larldo_model #(
                 i_first = i_max;
             else if (i_first < -i_max)
                 i_first = -i_max;
-            slope = -i_first / c_miller;
+            slope  = -i_first / c_miller;
+            i_pass = i_need + c_out * slope;
+            split  = split_needed;
+            gate   = gate_full + a2 * (split - split_full);
 
-            // the pass device can only source current
-            floor_slope = -i_need / c_out;
-            if (slope < floor_slope)
-                slope = floor_slope;
-
-            split = split_needed;
-            gate  = gate_full + a2 * (split - split_full);
-            vout  = vout + slope * dt;
+            // the pass device only sources current, and never above the ceiling
+            if (i_pass < 0.0) begin
+                i_pass = 0.0;
+                vout   = vout_after(-i_need, g_need);
+            end else if (has_limit && i_pass > i_ceiling) begin
+                limited = 1'b1;
+                i_pass  = i_ceiling;
+                gate    = gate_full - (i_ceiling - pass_i_full) / pass_gm;
+                if (gate < 0.0)
+                    gate = 0.0;
+                vout    = vout_after(i_ceiling - i_need, g_need - g_ceiling);
+            end else
+                vout = vout + slope * dt;
         end
         if (vout < 0.0)
             vout = 0.0;
+
+        // VIN current, the limit's own share growing toward the short
+        ivin = i_pass + (en ? i_quiescent : 0.0) + (limited ? (1.0 - fraction) * limit_extra : 0.0);
     end
 
     // ------------------------------------------------------------------------

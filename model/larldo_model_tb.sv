@@ -9,7 +9,7 @@ module larldo_model_tb;
     // ------------------------------------------------------------------------
     // Run settings
     // ------------------------------------------------------------------------
-    real vref, iload, offset;
+    real vref, iload, gload, offset;
     real en_time, stop_time, average_time;
 
     task automatic setting(input string name, output real value);
@@ -22,6 +22,7 @@ module larldo_model_tb;
     initial begin
         setting("vref",         vref);
         setting("iload",        iload);
+        setting("gload",        gload);
         setting("offset",       offset);
         setting("en_time",      en_time);
         setting("stop_time",    stop_time);
@@ -36,7 +37,7 @@ module larldo_model_tb;
     logic       cmp;
     logic [4:0] trim;
     logic       cal, soft_start, strobe, ready;
-    real        vout, gate, split;
+    real        vout, gate, split, ivin;
 
     larldo_sar sar (
         .clk        (clk),
@@ -58,11 +59,13 @@ module larldo_model_tb;
         .strobe     (strobe),
         .vref       (vref),
         .iload      (iload),
+        .gload      (gload),
         .offset     (offset),
         .cmp        (cmp),
         .vout       (vout),
         .gate       (gate),
-        .split      (split)
+        .split      (split),
+        .ivin       (ivin)
     );
 
     // 2 MHz bench clock, first rising edge at 250 ns as on the wake bench
@@ -87,6 +90,7 @@ module larldo_model_tb;
     // ------------------------------------------------------------------------
     real ready_time = -1.0;
     real vout_sum   = 0.0;
+    real ivin_sum   = 0.0;
     int  samples    = 0;
 
     always @(posedge ready)
@@ -99,6 +103,7 @@ module larldo_model_tb;
         repeat (int'(average_time)) begin
             #1;
             vout_sum += vout;
+            ivin_sum += ivin;
             samples++;
         end
         if (ready_time < 0.0)
@@ -106,6 +111,7 @@ module larldo_model_tb;
         $display("model_vout = %.9f", vout_sum / samples);
         $display("model_code = %0d", trim);
         $display("model_ready_us = %.4f", (ready_time - en_time) * 1e-3);
+        $display("model_vin_ma = %.6f", ivin_sum / samples * 1e3);
         $display("model_gate = %.6f", gate);
         $display("model_split_mv = %.6f", split * 1e3);
         $finish;

@@ -8,8 +8,8 @@
 .subckt larldo_analog VIN VSS VOUT SENSE VREF IBIAS EN CLK CAL SOFT STROBE
 + T4 T3 T2 T1 T0 CMP
 XCORE   VIN VSS VOUT SENSE VREF IBIAS EN CLK CAL SOFT STROBE T4 T3 T2 T1 T0 CMP
-+       GATE HOLDB SOFTB                          larldo_core
-XPASS   VIN GATE VOUT HOLDB SOFTB                 ldo_pass
++       GATE HOLDB SOFTB ILIM                     larldo_core
+XPASS   VIN GATE VOUT HOLDB SOFTB ILIM            ldo_pass
 .ends larldo_analog
 
 * ----------------------------------------------------------------------------
@@ -17,7 +17,7 @@ XPASS   VIN GATE VOUT HOLDB SOFTB                 ldo_pass
 * ----------------------------------------------------------------------------
 * The loop bench opens the GATE wire between the two, where every loop passes.
 .subckt larldo_core VIN VSS VOUT SENSE VREF IBIAS EN CLK CAL SOFT STROBE
-+ T4 T3 T2 T1 T0 CMP GATE HOLDB SOFTB
++ T4 T3 T2 T1 T0 CMP GATE HOLDB SOFTB ILIM
 
 * bias and amplifier
 XBIAS   VIN VSS IBIAS EN VBN                      ldo_bias
@@ -29,7 +29,8 @@ XLATCH  VIN VSS A B CLK STROBE CMP                ldo_latch
 XCALSW  VIN VSS VREF TAP INN CAL SOFT HOLDB SOFTB ldo_calsw
 XDECAP  VOUT VSS                                  ldo_decap
 XDIV    SENSE TAP VSS                             ldo_divider
-XBOOST  VIN VSS VOUT GATE VBN HOLDB SOFTB VSS ldo_boost
+XBOOST  VIN VSS VOUT GATE VBN HOLDB SOFTB FLAG ldo_boost
+XLIMIT  VIN VSS VOUT GATE ILIM VBN FLAG          ldo_limit
 
 * wire loads
 XCW1    A     VSS  cparasitic  c=15f

@@ -77,7 +77,7 @@ XMCD  XD    RUN   VIN  VIN  sg13_lv_pmos  w=1u    l=0.13u  ng=1   $ off while he
 XMCN  NX    HOLD  VSS  VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 
 * ----------------------------------------------------------------------------
-* Hold, calibration, soft start or REST
+* Hold, calibration, soft start or current limit
 * ----------------------------------------------------------------------------
 * VOUT is kept out of the hold. A comparator of VOUT with VREF here made
 * the operating point fail in the benches, in one cal run of ten.

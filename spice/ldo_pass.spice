@@ -1,10 +1,13 @@
 * ============================================================================
 * ldo_pass.spice  -  PMOS pass device with hold and soft pull-ups
 * ============================================================================
-.subckt ldo_pass VIN GATE VOUT HOLDB SOFTB
+.subckt ldo_pass VIN GATE VOUT HOLDB SOFTB ILIM
 
 * pass device
 XMP   VOUT  GATE   VIN  VIN  sg13_lv_pmos  w=200u  l=0.13u  ng=40   $ 5 mA at GATE 0.37 V, ss, VSD 0.2 V
+
+* current replica, one finger of the pass device
+XMR   ILIM  GATE   VIN  VIN  sg13_lv_pmos  w=5u    l=0.13u  ng=1
 
 * hold pull-up, on while HOLDB is low
 XMH   GATE  HOLDB  VIN  VIN  sg13_lv_pmos  w=4u    l=0.13u  ng=2    $ GATE within 5 mV of VIN, pass off
@@ -15,5 +18,6 @@ XMS   GATE  SOFTB  VIN  VIN  sg13_lv_pmos  w=0.5u  l=1.5u   ng=1    $ 9 to 16 uA
 * wire loads
 XC1   GATE  VIN   cparasitic  c=20f
 XC2   VOUT  VIN   cparasitic  c=30f
+XC3   ILIM  VIN   cparasitic  c=5f
 
 .ends ldo_pass

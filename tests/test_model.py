@@ -17,11 +17,12 @@ VREF = 0.9
 # Model against its own equations
 # ----------------------------------------------------------------------------
 
-def case_parameters():
+def case_parameters(*names):
     values = {}
-    for line in (CASES / "model_params.args").read_text().split():
-        name, _, value = line.lstrip("+").partition("=")
-        values[name] = float(value)
+    for name in ("model_params.args", *names):
+        for line in (CASES / name).read_text().split():
+            key, _, value = line.lstrip("+").partition("=")
+            values[key] = float(value)
     return values
 
 
@@ -57,10 +58,10 @@ def expected_vout(values, code, load, offset):
     return vout
 
 
-def run_case(tmp_path, load=5e-3, offset=0.0, drop=None):
-    values = case_parameters()
+def run_case(tmp_path, load=5e-3, offset=0.0, drop=None, conductance=0.0, limit=False):
+    values = case_parameters(*(["model_limit.args"] if limit else []))
     arguments = [f"+{name}={value:.9e}" for name, value in values.items() if name != drop]
-    arguments += [f"+vref={VREF}", f"+iload={load}", f"+offset={offset}",
+    arguments += [f"+vref={VREF}", f"+iload={load}", f"+gload={conductance}", f"+offset={offset}",
                   "+en_time=1000", "+stop_time=16000", "+average_time=1000"]
     return values, model.run_model(str(tmp_path), str(ROOT), arguments)
 
@@ -83,6 +84,49 @@ def test_offset_moves_the_code_not_vout(tmp_path):
     # a positive offset raises VOUT untrimmed, so the search lowers A - B with a higher code
     assert moved["model_code"] > plain["model_code"]
     assert abs(moved["model_vout"] - plain["model_vout"]) < 1.5e-3
+
+
+def limit_point(values, conductance):
+    """VOUT and pass current where the load line meets the straight ceiling."""
+    g_total = conductance + 1 / values["r_divider"]
+    slope = (values["limit_onset"] - values["limit_short"]) / (values["limit_vout"] - values["short_vout"])
+    vout = (values["limit_short"] - slope * values["short_vout"]) / (g_total - slope)
+    return vout, g_total * vout
+
+
+@pytest.mark.parametrize("conductance", [1.0, 1 / 20.0])
+def test_limit_holds_a_resistive_load(tmp_path, conductance):
+    values, result = run_case(tmp_path, load=0.0, conductance=conductance, limit=True)
+    vout, passing = limit_point(values, conductance)
+    fraction = (vout - values["short_vout"]) / (values["limit_vout"] - values["short_vout"])
+    vin = passing + values["i_quiescent"] + (1 - fraction) * values["limit_extra"]
+    assert result["model_vout"] == pytest.approx(vout, rel=1e-3)
+    assert result["model_vin_ma"] == pytest.approx(vin * 1e3, rel=1e-3)
+
+
+def test_limit_short_gives_the_short_current(tmp_path):
+    values, result = run_case(tmp_path, load=0.0, conductance=1.0, limit=True)
+    supply = values["limit_short"] + values["i_quiescent"] + values["limit_extra"]
+    assert result["model_vout"] == pytest.approx(values["short_vout"], rel=1e-3)
+    assert result["model_vin_ma"] == pytest.approx(supply * 1e3, rel=1e-3)
+
+
+def test_limit_leaves_5ma_alone(tmp_path):
+    (tmp_path / "plain").mkdir()
+    (tmp_path / "limited").mkdir()
+    _, plain = run_case(tmp_path / "plain")
+    values, limited = run_case(tmp_path / "limited", limit=True)
+    assert limited["model_vout"] == pytest.approx(plain["model_vout"], abs=1e-6)
+    assert limited["model_code"] == plain["model_code"]
+    assert limited["model_vin_ma"] == pytest.approx(plain["model_vin_ma"] + values["i_quiescent"] * 1e3, rel=1e-4)
+    # without the limit the VIN current is the pass current alone
+    assert plain["model_vin_ma"] == pytest.approx((5e-3 + plain["model_vout"] / values["r_divider"]) * 1e3, rel=1e-3)
+
+
+def test_limit_parameters_come_as_a_set(tmp_path):
+    with pytest.raises(model.ModelError, match="model run failed"):
+        run_case(tmp_path, limit=True, drop="short_vout")
+    assert "no +short_vout" in (tmp_path / "model.log").read_text()
 
 
 def test_model_missing_parameter(tmp_path):
@@ -182,6 +226,25 @@ def test_pass_parameters(tmp_path):
         model.pass_parameters(str(tmp_path), 5e-3, 10e3)
 
 
+def test_limit_parameters(tmp_path):
+    # pass current held at 12 mA under a 10 kOhm divider, 0.3 mA of the regulator's own
+    exponent = np.arange(model.LIMIT_FROM, 1e-9, model.LIMIT_STEP)
+    conductance = 10 ** exponent
+    g_total = conductance + 1e-4
+    vout = np.minimum(1.0, 12e-3 / g_total)
+    write_columns(tmp_path / "limit.dat", ("v-sweep", "v(vout)", "conductance", "supply"),
+                  (exponent, vout, conductance, g_total * vout + 0.3e-3))
+    values = model.limit_parameters(str(tmp_path), 10e3)
+    assert values["onset_load"] == pytest.approx(12e-3 - 0.99e-4, rel=2e-3)
+    assert values["short_supply"] == pytest.approx(12.3e-3, rel=1e-6)
+    assert values["i_quiescent"] == pytest.approx(0.3e-3, rel=1e-6)
+    assert values["overload"] == pytest.approx(12e-3 / 0.5 - 1e-4, rel=2e-3)
+
+    write_columns(tmp_path / "limit.dat", ("v-sweep", "v(vout)", "conductance"), (exponent, vout, conductance))
+    with pytest.raises(MeasureError, match="lacks supply"):
+        model.limit_parameters(str(tmp_path), 10e3)
+
+
 def dac_log(skip=None, plot="op"):
     lines = []
     for code, cal in model.dac_states():
@@ -237,13 +300,22 @@ def test_report_prints_magnitude_and_sign():
                                      "split_light", "i_max", "tau1", "i_half", "latch_offset",
                                      "latch_up_down", "latch_delay")}
     values.update({f"i_bit{bit}": 1.0 for bit in range(5)})
+    values.update({"onset_load": 9e-3, "limit_onset": 9.2e-3, "limit_short": 14e-3, "i_quiescent": 0.3e-3,
+                   "limit_extra": 0.2e-3, "short_vout": 14e-3, "short_supply": 14.5e-3, "overload": 1 / 40.0})
     lines = model.report(values, {"model_vout": 0.9990, "model_code": 15, "model_ready_us": 12.25},
-                         {"vout": 1.0005, "code": 14, "ready_us": 12.3, "drift_mv": 0.0})
+                         {"vout": 1.0005, "code": 14, "ready_us": 12.3, "drift_mv": 0.0},
+                         {"model_vout": 0.0141, "model_vin_ma": 14.4}, {"model_vout": 0.4985, "model_vin_ma": 12.9})
     printed = dict(line.split(" = ") for line in lines)
     assert float(printed["vout_diff_mv"]) == pytest.approx(1.5)
     assert float(printed["vout_diff_signed_mv"]) == pytest.approx(-1.5)
     assert float(printed["model_error_mv"]) == pytest.approx(-1.0)
     assert float(printed["code_diff"]) == 1
+    assert float(printed["short_ma"]) == pytest.approx(14.5)
+    assert float(printed["short_model_ma"]) == pytest.approx(14.4)
+    assert float(printed["short_model_mv"]) == pytest.approx(14.1)
+    assert float(printed["onset_ma"]) == pytest.approx(9.0)
+    assert float(printed["overload_ohm"]) == pytest.approx(40.0)
+    assert float(printed["overload_model_mv"]) == pytest.approx(498.5)
 
 
 def test_wake_deck_names_the_copied_sar(tmp_path):
@@ -261,6 +333,25 @@ def test_wake_deck_names_the_copied_sar(tmp_path):
     (tmp_path / "benches" / "larldo_sar_cosim.inc").write_text("* no SAR here\n")
     with pytest.raises(model.ModelError, match="no longer names"):
         model.wake_deck(dict(setup, root=str(tmp_path)), 5e-3, "stdcell.spice", "./sar_cosim.vvp")
+
+
+def test_pass_deck_holds_the_replica_apart(tmp_path):
+    setup = {"header": str(tmp_path / "header.spice"), "netlist": str(tmp_path / "cells.spice")}
+    deck = model.pass_deck(setup, VDD)
+    assert "ILIM   ldo_pass" in deck
+    # the replica follows VOUT to both levels on its own source
+    assert deck.count("alter vilim dc = ") == deck.count("alter vouts dc = ") == 2
+    assert "let pass_current = i(vouts)" in deck
+
+
+def test_limit_deck_sweeps_to_the_short(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    setup = {"root": str(ROOT), "header": str(tmp_path / "header.spice"), "netlist": str(netlist)}
+    deck = model.limit_deck(setup, "stdcell.spice")
+    assert "dc VGEXP -4.2 0 0.005" in deck
+    assert "let supply = -i(vsup)" in deck
+    assert "static_logic.inc" in deck and "larldo_analog.spice" in deck
 
 
 # ----------------------------------------------------------------------------

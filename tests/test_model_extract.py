@@ -75,6 +75,62 @@ def test_pass_point_wrong_direction():
 
 
 # ----------------------------------------------------------------------------
+# Current limit
+# ----------------------------------------------------------------------------
+
+def load_sweep(limit=12e-3, r_divider=5e3, quiescent=0.3e-3, extra=0.2e-3, stop=0.0):
+    """A regulator at 1.000 V, 1 mV lower per 10 mA, under a pass-current ceiling."""
+    conductance = 10 ** np.arange(-4.2, stop + 1e-9, 0.005)
+    g_total = conductance + 1 / r_divider
+    vout = np.minimum(1.0 / (1 + 0.1 * g_total), limit / g_total)
+    passing = g_total * vout
+    limited = np.clip((passing - 0.999 * limit) / (0.001 * limit), 0, 1) * (1 - vout)
+    return conductance, vout, passing + quiescent + extra * limited
+
+
+def test_load_line():
+    conductance, vout, supply = load_sweep()
+    values = extract.load_line(conductance, vout, supply, 5e3, 100e-6, 0.01, 1.0)
+    # VOUT is 0.99 V at 1.000 V less 1%, where the pass current reaches 12 mA
+    assert values["limit_vout"] == pytest.approx(0.99 * 1.0 / (1 + 0.1 * (100e-6 + 0.2e-3)), abs=1e-6)
+    assert values["limit_onset"] == pytest.approx(12e-3, rel=2e-3)
+    assert values["onset_load"] == pytest.approx(12e-3 - 0.99 / 5e3, rel=2e-3)
+    assert values["short_vout"] == pytest.approx(12e-3 / 1.0002, rel=1e-6)
+    assert values["limit_short"] == pytest.approx(12e-3, rel=1e-6)
+    assert values["i_quiescent"] == pytest.approx(0.3e-3, rel=1e-6)
+    assert values["limit_extra"] == pytest.approx(0.2e-3 * (1 - 12e-3 / 1.0002), rel=1e-6)
+    assert values["short_supply"] == pytest.approx(values["limit_short"] + 0.3e-3 + values["limit_extra"])
+
+
+def test_load_line_without_limit_or_short():
+    conductance, vout, supply = load_sweep()
+    with pytest.raises(MeasureError, match="never falls"):
+        extract.load_line(conductance, np.ones_like(vout), supply, 5e3, 100e-6, 0.01, 1.0)
+    conductance, vout, supply = load_sweep(stop=-0.5)
+    with pytest.raises(MeasureError, match="not at 1 S"):
+        extract.load_line(conductance, vout, supply, 5e3, 100e-6, 0.01, 1.0)
+    # the light point must lie inside the sweep
+    conductance, vout, supply = load_sweep()
+    with pytest.raises(MeasureError, match="not below"):
+        extract.load_line(conductance[200:], vout[200:], supply[200:], 5e3, 100e-6, 0.01, 1.0)
+
+
+def test_load_line_garbled():
+    conductance, vout, supply = load_sweep()
+    # VIN current with the source's sign, out of the regulator
+    with pytest.raises(MeasureError, match="at the short"):
+        extract.load_line(conductance, vout, -supply, 5e3, 100e-6, 0.01, 1.0)
+    broken = supply.copy()
+    broken[300] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        extract.load_line(conductance, vout, broken, 5e3, 100e-6, 0.01, 1.0)
+    with pytest.raises(MeasureError, match="unequal length"):
+        extract.load_line(conductance, vout, supply[:-1], 5e3, 100e-6, 0.01, 1.0)
+    with pytest.raises(MeasureError, match="does not rise"):
+        extract.load_line(conductance[::-1], vout, supply, 5e3, 100e-6, 0.01, 1.0)
+
+
+# ----------------------------------------------------------------------------
 # Error amplifier
 # ----------------------------------------------------------------------------
 

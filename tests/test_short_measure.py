@@ -13,7 +13,7 @@ STEP_S = 1e-9
 SHORT_ON_S = 2e-6
 FALL_START_S = 5e-6
 END_S = 9e-6
-NAMES = ("v(vout)", "v(sctl)")
+NAMES = ("v(vout)", "v(sctl)", "i(vsup)")
 
 # sag after the removal
 RUSH_S = 20e-9
@@ -27,7 +27,14 @@ PEAK_V = 1.06
 # ring after the removal
 RING_LOW_V = 0.97
 
-FIGURES = {"recover_us", "vmin_mv", "vpeak_mv", "short_vout_mv"}
+# VIN current, 0.4 mA at rest and 44 to 40 mA under the short, 41 mA on
+# average over the last 0.5 us
+REST_A = 0.4e-3
+SHORT_START_A = 44e-3
+SHORT_END_A = 40e-3
+SHORT_MEAN_A = 41e-3
+
+FIGURES = {"recover_us", "vmin_mv", "vpeak_mv", "short_vout_mv", "short_ma"}
 
 
 # ----------------------------------------------------------------------------
@@ -57,8 +64,8 @@ def overshoot(t, tau):
     return np.where(t < PEAK_S, ramp, 1 + (PEAK_V - 1) * np.exp(-(t - PEAK_S) / tau))
 
 
-def build(after, end=END_S, ramp=2e-9, pulses=((SHORT_ON_S, FALL_START_S),)):
-    """VOUT and SCTL, with VOUT after the removal given relative to its mid crossing."""
+def build(after, end=END_S, ramp=2e-9, pulses=((SHORT_ON_S, FALL_START_S),), sign=-1):
+    """VOUT, SCTL and i(vsup), with VOUT after the removal given relative to its mid crossing."""
     time = np.arange(round(end / STEP_S) + 1) * STEP_S
     control = [(0.0, 0.0)]
     for on, off in pulses:
@@ -71,7 +78,12 @@ def build(after, end=END_S, ramp=2e-9, pulses=((SHORT_ON_S, FALL_START_S),)):
                      [1.0, 1.0, 0.02, 0.02, 0.04])
     late = time >= removal
     vout[late] = after(time[late] - removal)
-    return time, {"vout": vout, "sctl": sctl}
+
+    # supply falling 44 to 42 mA up to the last 0.5 us, then to 40 mA, so an
+    # average taken a microsecond early reads about 1.5 mA high
+    supply = np.interp(time, [0, SHORT_ON_S, SHORT_ON_S + ramp, removal - 0.5e-6, removal, removal + ramp],
+                       [REST_A, REST_A, SHORT_START_A, 42e-3, SHORT_END_A, REST_A])
+    return time, {"vout": vout, "sctl": sctl, "vsup": sign * supply}
 
 
 def write_run(path, time, waves, names=NAMES):
@@ -113,6 +125,7 @@ def test_sag_recovers(tmp_path, tau):
     assert printed["vpeak_mv"] == pytest.approx(final(lambda t: sag(t, tau)) * 1e3, abs=0.001)
     assert printed["vpeak_mv"] < 1000
     assert printed["short_vout_mv"] == pytest.approx(30.0, abs=0.01)
+    assert printed["short_ma"] == pytest.approx(SHORT_MEAN_A * 1e3, abs=0.01)
 
 
 def test_sag_after_first_entry(tmp_path):
@@ -139,6 +152,7 @@ def test_ring_recovers(tmp_path, tau):
     assert printed["vmin_mv"] == pytest.approx(RING_LOW_V * 1e3, abs=0.001)
     assert printed["vpeak_mv"] == pytest.approx(PEAK_V * 1e3, abs=0.001)
     assert printed["short_vout_mv"] == pytest.approx(30.0, abs=0.01)
+    assert printed["short_ma"] == pytest.approx(SHORT_MEAN_A * 1e3, abs=0.01)
 
 
 def test_overshoot_recovers(tmp_path):
@@ -180,12 +194,14 @@ def test_column_order(tmp_path):
     printed = figures(result.stdout)
     assert printed["vmin_mv"] == pytest.approx(RING_LOW_V * 1e3, abs=0.001)
     assert printed["vpeak_mv"] == pytest.approx(PEAK_V * 1e3, abs=0.001)
+    assert printed["short_ma"] == pytest.approx(SHORT_MEAN_A * 1e3, abs=0.01)
 
 
 def test_hand_written_case():
     # removal at 5.001 us with VOUT at 465 mV, recharge down to 600 mV,
     # first at 990 mV at 6.5 us, sag to 985 mV at 7 us, peak of 1020 mV at
-    # 7.3 us, back in the band for good at 7.55 us
+    # 7.3 us, back in the band for good at 7.55 us; VIN current 46 mA at
+    # 4.5 us, 44 mA at 5 us and 10 mA at 5.002 us
     result = run_script("short_measure.py", "--file", CASES / "short_known.txt")
     assert result.returncode == 0, result.stderr
     only_figures(result.stdout)
@@ -194,6 +210,15 @@ def test_hand_written_case():
     assert printed["vmin_mv"] == pytest.approx(985.0, abs=0.001)
     assert printed["vpeak_mv"] == pytest.approx(1020.0, abs=0.001)
     assert printed["short_vout_mv"] == pytest.approx(30.435, abs=0.001)
+    assert printed["short_ma"] == pytest.approx(44.9790, abs=1e-4)
+
+
+def test_short_current_follows_removal(tmp_path):
+    # the window moves with a removal 400 ns later, where a fixed window
+    # would read about 42 mA
+    result, printed = measure(tmp_path, lambda t: ring(t, 0.5e-6), pulses=((SHORT_ON_S, FALL_START_S + 0.4e-6),))
+    assert result.returncode == 0, result.stderr
+    assert printed["short_ma"] == pytest.approx(SHORT_MEAN_A * 1e3, abs=0.01)
 
 
 # ----------------------------------------------------------------------------
@@ -238,6 +263,12 @@ def test_bad_control_fails(tmp_path, pulses, message):
     failed(result, message)
 
 
+def test_supply_current_sign_fails(tmp_path):
+    # i(vsup) written as the current into VIN, the wrong way round for ngspice
+    result, _ = measure(tmp_path, lambda t: sag(t, 0.3e-6), sign=1)
+    failed(result, "not into the regulator")
+
+
 def test_no_file_or_run_dir_fails():
     result = run_script("short_measure.py", env={"SIGNOFF_DIR": ""})
     assert result.returncode == 2
@@ -253,12 +284,14 @@ def test_missing_file_fails(tmp_path):
     ("number", "not a number"),
     ("row", "unequal length"),
     ("column", "lacks sctl"),
+    ("supply", "lacks i(vsup)"),
     ("backwards", "does not rise"),
     ("no_header", "time column"),
 ])
 def test_garbled_file_fails(tmp_path, damage, message):
     path = tmp_path / "short.dat"
-    write_run(path, *build(lambda t: sag(t, 0.3e-6)), names=NAMES[:1] if damage == "column" else NAMES)
+    names = {"column": NAMES[:1], "supply": NAMES[:2]}.get(damage, NAMES)
+    write_run(path, *build(lambda t: sag(t, 0.3e-6)), names=names)
 
     # damage one line
     lines = path.read_text().splitlines()
