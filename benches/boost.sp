@@ -45,7 +45,7 @@ CVCO   VOUT   0      0.5p
 * VG is the one the boost moves with GATE nearly still.
 VG     GS     0      0.6
 RG     GS     GATE   1k
-XPASS  VIN    GATE   VOUT  HOLDB  SOFTB  VOUT  ldo_pass
+XPASS  VIN    0      GATE   VOUT  HOLDB  SOFTB  VOUT  ldo_pass
 
 * ----------------------------------------------------------------------------
 * Device under test

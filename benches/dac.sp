@@ -40,7 +40,7 @@ XLATCH VIN 0 A B CLK STROBE CMP          ldo_latch
 * ----------------------------------------------------------------------------
 * Output stage and VCO load
 * ----------------------------------------------------------------------------
-XPASS  VIN GATE VOUT HOLDB SOFTB VOUT    ldo_pass
+XPASS  VIN 0 GATE VOUT HOLDB SOFTB VOUT  ldo_pass
 XDECAP VOUT 0                            ldo_decap
 CVCO   VOUT   0      0.5p
 BVCO   VOUT   0      I = 100u * min(1, max(v(vout), 0) / 0.2)

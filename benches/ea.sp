@@ -20,7 +20,7 @@ XDUT   VIN 0 INP INN VBN A B GATE VOUT  ldo_ea
 * pass device as the load, both pull-ups off
 * VOUT is held at its regulated level. The pass current then marks the
 * operating point on the sweep, and the gain is read where it equals iload.
-XPASS  VIN GATE VOUT VIN VIN VOUT       ldo_pass
+XPASS  VIN 0 GATE VOUT VIN VIN VOUT     ldo_pass
 VOUTS  VOUT   0      1.0
 BLOAD  MATCH  0      V = i(VOUTS) - {iload}
 

@@ -14,7 +14,7 @@ ROVER  VOUT   0      40
 * regulator, opened between the core's GATE and the pass gate
 XCORE  VIN 0 VOUT SENSE VREF IBIAS EN CLK CAL SOFT STROBE T4 T3 T2 T1 T0 CMP
 +      GATE HOLDB SOFTB ILIM  larldo_core
-XPASS  VIN PGATE VOUT HOLDB SOFTB ILIM  ldo_pass
+XPASS  VIN 0 PGATE VOUT HOLDB SOFTB ILIM  ldo_pass
 .include ../spice/larldo_analog.spice
 
 * Tian probe, GATE to the pass gate

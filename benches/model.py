@@ -134,7 +134,7 @@ def pass_deck(setup, vdd):
     text += "\n" + _supply(vdd) + f"""
 VGATE  GATE   0      0
 VOUTS  VOUT   0      {TARGET_V:g}
-XPASS  VIN    GATE   VOUT   VIN    VIN    ILIM   ldo_pass
+XPASS  VIN    0      GATE   VOUT   VIN    VIN    ILIM   ldo_pass
 
 * The replica's drain is held at VOUT, as ldo_limit holds it, on a source of
 * its own, so that its current, which ldo_limit returns to VSS, stays out of

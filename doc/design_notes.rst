@@ -509,6 +509,94 @@ up by at most 60 uA against the amplifier, where the boost of 1.9 pulled
 144 uA. The hold on a far VOUT is left to the current limit's flag on
 REST. The rshunt option stays in signoff/larldo.toml.
 
+1.13 Current limit
+------------------
+
+The limit (ldo_limit, with its replica in ldo_pass) was sized on the
+limit bench's DC sweep of a resistive load, run with ``signoff sim`` at
+each corner in scratch copies of the tree, with ldo_ea, ldo_trim_dac and
+ldo_latch extracted. The versions are given in the table below, with the
+onset (VOUT 10 mV under its 0.1 mA level) and the VIN current into a
+1 Ohm short.
+
+.. list-table:: Current limit versions
+   :header-rows: 1
+
+   * - Version
+     - Change
+     - Onset (mA)
+     - Short (mA)
+   * - 1
+     - replica 1/200 (1 um), sense 1/10, 4.5 uA threshold
+     - 7.43 to 7.91, and 6.51 in 30 samples at ff_105C_1v32
+     - 10.1 to 11.4
+   * - 2
+     - replica 1/100 (2 um), sense 1/20, 4.8 uA threshold
+     - 8.03 to 8.44
+     - 10.7 to 11.9
+   * - 3
+     - replica one pass finger (5 um, 1/40), sense 1/40, long mirrors,
+       6.1 uA threshold
+     - 8.96 to 9.68, and 7.87 in 30 samples at ff_105C_1v32
+     - 12.0 to 13.3, and 14.38 in 30 samples at ss_m40C_1v20
+   * - 4
+     - threshold mirror at l=4u in place of 2u
+     - 10.7 to 13.6
+     - up to 17.66
+   * - 5
+     - level shift at 2 uA with a 1 um device against 7 um fingers,
+       threshold at 1.5 uA
+     - 7.73 at ss_m40C_1v20, and 6.76 in 30 samples there
+     - 10.99 there
+   * - 6
+     - level shift at 2 uA with 1 um fingers on both sides, threshold
+       3 uA, 5.7 uA into E (committed)
+     - 7.97 in 30 samples at ff_105C_1v32
+     - 14.35 in 30 samples at ss_m40C_1v20
+
+Version 1 met both targets nominally, but its 1 um replica, its 1 um2
+sense mirror and its 1 uA threshold mirror gave a sigma of 0.6 mA on the
+onset, and one sample of 30 at ff_105C_1v32 came at 6.51 mA. The
+versions from 3 on have a sigma of 0.47 to 0.49 mA on the onset and 0.61
+to 0.72 mA on the short current. The replica
+was made one finger of the pass device, and the mirrors long. The
+threshold mirror at l=4u (version 4) moved the threshold by 25% between
+corners against the bias diode at l=2u, and the narrow level-shift and
+threshold devices of version 5 moved the onset by 21% at ss_m40C_1v20. Both
+were taken back. The committed version keeps every mirror at the bias
+diode's length and every matched pair at equal finger widths.
+
+The limit costs 10.8 uA at no load on the iq bench at tt_27C_1v26
+(390.06 against 379.29 uA), against a target of 10 uA. A run of the iq
+bench with ammeters on ldo_limit's pins in a scratch copy (not
+committed) gave 7.25 uA in the limit itself with the 4 uA level shift of
+version 3, and about 5.9 uA in the replica, which carries a fortieth of
+the divider's current. The level shift was halved in version 5 and 6,
+and the threshold mirror's 3 uA was kept, because the 1.5 uA version
+moved the onset.
+
+The limit's own loop is closed through the GATE wire, so the loop bench
+at 40 Ohm (loop_limit) measures it. E is its dominant pole. With 0.15 pF
+on E the phase margin at ff_105C_1v32 was 49.5 deg, with 0.3 pF 63.0 deg
+and with 0.6 pF 74.7 deg.
+
+A wake into a short misses its 15 mA. When CAL falls the amplifier pulls
+GATE from VIN to 0.2 V in about 30 ns, and the pass device runs at its
+full drive for about 20 ns before the pull-up catches it. The largest
+20 ns average of the VIN current at ff_m40C_1v32 (wake_short bench) was
+39.4 mA with 0.6 pF on E, 29.8 mA with 0.3 pF, 30.7 mA with 0.3 pF and
+0.15 pF from E to GATE, 21.2 mA with 0.15 pF (phase margin in the limit
+36.7 deg at ff_105C_1v32) and 19.0 mA with 0.03 pF (18.8 deg). The
+capacitor alone cannot reach 15 mA, because the overshoot of GATE comes
+before E has to move. 0.3 pF is committed, and the row stays on the
+pending list. A slower release of the hold device is the next step.
+
+The shutdown bench found 21.3 uA at ff_m40C_1v32 with the first flag
+stage. With VBN off its bias sink is off, F floated to 0.65 V and the
+first inverter conducted. A keeper (w=0.15u, l=20u) from F to VSS, gated
+by the inverter's output, holds F at a rail, and the figure is
+0.069 uA.
+
 2 Calibration
 =============
 

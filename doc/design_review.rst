@@ -224,7 +224,8 @@ one bench at one corner, with the circuit of section 4 as it stood then.
 The plan for the large-signal modes was reviewed in a third round, by
 reading, hand calculation and runs of the landed circuit. R20, R21, R22
 and R24 are covered below. R23 and R25 belong to the current limit and
-R26 to the top-level layout, which are not built yet, and have no run.
+are covered in section 6. R26 belongs to the top-level layout, which is
+not built yet, and has no run.
 The runs are ``signoff run signoff/larldo.toml`` at all five corners
 with ldo_ea, ldo_trim_dac and ldo_latch extracted and the other blocks
 from their schematics, unless a row says otherwise.
@@ -284,6 +285,57 @@ from their schematics, unless a row says otherwise.
        first boost's idle transconductance cost 8.0 deg at ff_105C_1v32,
        5 mA. The boost of section 5 is cut off at rest and costs none.
        Met
+
+4 Changes to the architecture
+=============================
+
+The amplifier and the output network differ from the plan in the ways
+listed below. R14 to R22 above cover them.
+
+.. list-table:: Changes to the plan
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Reason
+     - Run that covers it
+   * - CB, 3.75 pF from B to VSS
+     - The outer loop oscillated through B and M6. Returned to VSS, CB
+       cancels the current that Cc draws from A (R16)
+     - loop and psrr at every corner
+   * - RZ about 6 kOhm in series with CZ 7.5 pF from GATE to VIN
+     - GATE is made resistive above about 15 MHz, so only VOUT
+       integrates inside the Miller loop (R15)
+     - loop, step_small at every corner
+   * - About 65 Ohm of rppd in series with the 20 pF decap
+     - VOUT is resistive at the Miller loop's crossover (R15), and the
+       light-load phase margin is raised (R22)
+     - loop at every corner, the planted fault decap_esr_decimal
+   * - Rc 0.28 kOhm, M5 and M6 at 26/0.13 um
+     - Poles at A and in the mirror above the Miller loop's crossover
+     - loop at ff_m40C_1v32, 5 mA
+   * - M7 and M8 at 1/0.5 um, divider 5 kOhm
+     - D7 in the middle of the GATE range for the trimmed accuracy (R17),
+       and 0.2 mA in the pass device at no load for phase at light load
+       (R22)
+     - cal at every corner, held-trim record, loop
+   * - Input pair 90/1.1 um, loads 45/0.56 um
+     - Offset sigma for the held trim (R17)
+     - cal with 30 samples
+   * - Loop bench broken on the GATE wire, own row gain_margin
+     - A break at SENSE hides the Miller loop (R14)
+     - loop at every corner
+   * - Load-step boost ldo_boost in larldo_core
+     - Keeps the pass device out of cut-off on a load release (R21), off
+       in calibration and soft start, inside the loop bench (R24)
+     - step, loop, ripple and boost at every corner, the planted fault
+       boost_cap_to_vin
+   * - ldo_boost drivers cut off at rest, threshold from an rppd ladder,
+       hold on HOLDB, SOFTB and REST, port REST added
+     - Rest current and phase spread with mismatch (R27), lock after a
+       long event (R28), offset and temperature of the threshold (R29)
+     - boost with 30 samples at ss_m40C_1v20 and ff_105C_1v32, loop with
+       30 samples at ff_105C_1v32, short at every corner
 
 5 Findings on the load-step boost
 =================================
@@ -362,54 +414,3 @@ schematic, with ldo_ea, ldo_trim_dac and ldo_latch extracted.
        window, 3.40 and 6.50 uA at worst (ss_105C_1v20). The step rows
        still miss at ss_105C_1v20 (47.3 and 60.9 mV) and stand on the
        pending list with the versions recorded in design notes, 1.11
-
-4 Changes to the architecture
-=============================
-
-The amplifier and the output network differ from the plan in the ways
-listed below. R14 to R22 above cover them.
-
-.. list-table:: Changes to the plan
-   :header-rows: 1
-   :widths: 30 40 30
-
-   * - Change
-     - Reason
-     - Run that covers it
-   * - CB, 3.75 pF from B to VSS
-     - The outer loop oscillated through B and M6. Returned to VSS, CB
-       cancels the current that Cc draws from A (R16)
-     - loop and psrr at every corner
-   * - RZ about 6 kOhm in series with CZ 7.5 pF from GATE to VIN
-     - GATE is made resistive above about 15 MHz, so only VOUT
-       integrates inside the Miller loop (R15)
-     - loop, step_small at every corner
-   * - About 65 Ohm of rppd in series with the 20 pF decap
-     - VOUT is resistive at the Miller loop's crossover (R15), and the
-       light-load phase margin is raised (R22)
-     - loop at every corner, the planted fault decap_esr_decimal
-   * - Rc 0.28 kOhm, M5 and M6 at 26/0.13 um
-     - Poles at A and in the mirror above the Miller loop's crossover
-     - loop at ff_m40C_1v32, 5 mA
-   * - M7 and M8 at 1/0.5 um, divider 5 kOhm
-     - D7 in the middle of the GATE range for the trimmed accuracy (R17),
-       and 0.2 mA in the pass device at no load for phase at light load
-       (R22)
-     - cal at every corner, held-trim record, loop
-   * - Input pair 90/1.1 um, loads 45/0.56 um
-     - Offset sigma for the held trim (R17)
-     - cal with 30 samples
-   * - Loop bench broken on the GATE wire, own row gain_margin
-     - A break at SENSE hides the Miller loop (R14)
-     - loop at every corner
-   * - Load-step boost ldo_boost in larldo_core
-     - Keeps the pass device out of cut-off on a load release (R21), off
-       in calibration and soft start, inside the loop bench (R24)
-     - step, loop, ripple and boost at every corner, the planted fault
-       boost_cap_to_vin
-   * - ldo_boost drivers cut off at rest, threshold from an rppd ladder,
-       hold on VREF, HOLDB, SOFTB and REST, ports VREF and REST added
-     - Rest current and phase spread with mismatch (R27), lock after a
-       long event (R28), offset and temperature of the threshold (R29)
-     - boost with 30 samples at ss_m40C_1v20 and ff_105C_1v32, loop with
-       30 samples at ff_105C_1v32, short at every corner

@@ -9,7 +9,7 @@
 + T4 T3 T2 T1 T0 CMP
 XCORE   VIN VSS VOUT SENSE VREF IBIAS EN CLK CAL SOFT STROBE T4 T3 T2 T1 T0 CMP
 +       GATE HOLDB SOFTB ILIM                     larldo_core
-XPASS   VIN GATE VOUT HOLDB SOFTB ILIM            ldo_pass
+XPASS   VIN VSS GATE VOUT HOLDB SOFTB ILIM        ldo_pass
 .ends larldo_analog
 
 * ----------------------------------------------------------------------------

@@ -26,8 +26,8 @@ XMS2  E     S     VSS  VSS  sg13_lv_nmos  w=2u    l=2u     ng=1
 * own pole, and still lets E fall 0.5 V in about 10 ns on a hard short.
 XMR1  VRP   VBN   VSS  VSS  sg13_lv_nmos  w=2.4u  l=2u     ng=1   $ 3 uA
 XMR2  VRP   VRP   VIN  VIN  sg13_lv_pmos  w=3u    l=5u     ng=1
-XMR3  E     VRP   VIN  VIN  sg13_lv_pmos  w=5.7u  l=5u     ng=2   $ 5.7 uA, about 9 mA of load
-XCE   E     VIN   cap_cmim  w=14u   l=14u                          $ 0.3 pF
+XMR3  E     VRP   VIN  VIN  sg13_lv_pmos  w=5.55u l=5u     ng=2   $ 5.55 uA, about 9 mA of load
+XCE   E     VIN   cap_cmim  w=12u   l=12u                          $ 0.22 pF
 XML   GATE  E     VIN  VIN  sg13_lv_pmos  w=20u   l=0.13u  ng=4   $ beats the amplifier's 0.3 mA pull-down
 
 * ----------------------------------------------------------------------------

@@ -25,7 +25,9 @@ once the two differ by more than about 16 mV, so that the pass device is
 not cut off when the load is released. Its drivers are cut off at rest.
 It is held at rest in calibration and soft start and while its input
 REST is high, and for 0.1 us after each (doc/design_notes.rst, 1.9 and
-1.11).
+1.11). A current limit, ldo_limit, senses the pass current in a replica
+of one pass-device finger and pulls GATE toward VIN above about 9 mA of
+load, and its flag drives the boost's REST (doc/design_notes.rst, 1.13).
 
 ```
                 VIN (1.20 to 1.32 V)
@@ -47,7 +49,7 @@ The blocks and their files are listed in the table below.
 | Block | File | Function |
 |---|---|---|
 | ldo_ea | spice/ldo_ea.spice, layout/ldo_ea.tcl | error amplifier, Miller Cc with Rc, CB from B to VSS, RZ and CZ on GATE, drawn |
-| ldo_pass | spice/ldo_pass.spice | PMOS pass device, hold and soft-start pull-ups |
+| ldo_pass | spice/ldo_pass.spice | PMOS pass device, its current replica (one finger), hold and soft-start pull-ups |
 | ldo_divider | spice/ldo_divider.spice | 20 rppd units of 0.25 kOhm, tap at 18 of 20 |
 | ldo_decap | spice/ldo_decap.spice | 20 pF of cap_cmim with about 65 Ohm of rppd in series |
 | ldo_bias | spice/ldo_bias.spice | mirror of the 10 uA bench current, off while EN is low |
@@ -55,6 +57,7 @@ The blocks and their files are listed in the table below.
 | ldo_latch | spice/ldo_latch.spice, layout/ldo_latch.tcl | PMOS-input StrongARM with SR latch and STROBE, drawn |
 | ldo_calsw | spice/ldo_calsw.spice | INN to VREF in calibration, to TAP in run, HOLDB and SOFTB |
 | ldo_boost | spice/ldo_boost.spice | load-step boost on GATE, inside larldo_core, drivers cut off at rest, held after a large event |
+| ldo_limit | spice/ldo_limit.spice | current limit, replica drain held at VOUT, pull-up on GATE inside larldo_core, flag to the boost |
 | larldo_analog | spice/larldo_analog.spice | top level, wiring only |
 | larldo_sar | rtl/larldo_sar.sv | calibration sequence and search |
 
@@ -175,10 +178,10 @@ signoff/larldo.limits.toml are a locked copy and are not edited here.
 
 ### 3.1 How a bench reaches the circuit
 
-signoff/larldo.toml lists the nine leaf blocks under `[library]` and the
+signoff/larldo.toml lists the ten leaf blocks under `[library]` and the
 three drawn ones again under `[[cell]]` with their GDS, so signoff builds
 one netlist in which ldo_ea, ldo_trim_dac and ldo_latch are Magic
-extractions with their capacitance and the other six are the schematics of
+extractions with their capacitance and the other seven are the schematics of
 spice/. For every corner it writes a header with the kit's model sections,
 the temperature and the parameters `vdd`, `vref` and `iload`, and runs each
 deck of benches/ beside that netlist. A deck includes benches/fixture.inc,
@@ -206,13 +209,18 @@ flow take no corner, so their command has none.
 | noise | benches/noise.sp | | noise, noise_stretch | `signoff sim signoff/larldo.toml noise --corner ss_105C_1v20` |
 | wake | benches/wake.sp | benches/wake_measure.py | wake, function_typical, function | `signoff sim signoff/larldo.toml wake --corner tt_27C_1v26` |
 | loop | benches/loop.sp | benches/tian.py | phase_margin, phase_margin_idle, phase_margin_mismatch, gain_margin, loop_dip | `signoff sim signoff/larldo.toml loop --corner ff_m40C_1v32` |
+| loop_limit | benches/loop_limit.sp | benches/tian.py | phase_margin_limited | `signoff sim signoff/larldo.toml loop_limit --corner ff_105C_1v32` |
 | iq | benches/iq.sp | | quiescent | `signoff sim signoff/larldo.toml iq --corner ff_105C_1v32` |
+| shutdown | benches/shutdown.sp | | shutdown_current, shutdown_vout | `signoff sim signoff/larldo.toml shutdown --corner ff_105C_1v32` |
+| shutdown_fall | benches/shutdown_fall.sp | | shutdown_fall_current | `signoff sim signoff/larldo.toml shutdown_fall --corner ff_105C_1v32` |
 | cal | benches/cal.py | | accuracy, accuracy_mismatch, untrimmed_error, held_trim, held_trim_mismatch, search_slip, search_slip_mismatch, search_margin | `signoff sim signoff/larldo.toml cal --corner tt_27C_1v26` |
 | step | benches/step.sp | benches/step_measure.py | step_undershoot, step_overshoot, step_ring | `signoff sim signoff/larldo.toml step --corner ss_m40C_1v20` |
 | step_small | benches/step_small.sp | benches/step_measure.py | ring_decay | `signoff sim signoff/larldo.toml step_small --corner ss_m40C_1v20` |
 | ripple | benches/ripple.sp | | limit_cycle | `signoff sim signoff/larldo.toml ripple --corner ss_105C_1v20` |
 | boost | benches/boost.sp | | boost_pull_up, boost_pull_down, boost_supply, boost_forced, boost_threshold, boost_rest_mismatch, boost_margin_mismatch, boost_supply_mismatch | `signoff sim signoff/larldo.toml boost --corner ss_105C_1v20` |
-| short | benches/short.sp | benches/short_measure.py | short_recovery, short_sag, short_peak | `signoff sim signoff/larldo.toml short --corner ss_105C_1v20 --at iload=5m` |
+| short | benches/short.sp | benches/short_measure.py | short_recovery, short_sag, short_peak, short_current | `signoff sim signoff/larldo.toml short --corner ss_105C_1v20 --at iload=5m` |
+| limit | benches/limit.sp | benches/limit_measure.py | limit_onset, limit_onset_mismatch, short_current_mismatch | `signoff sim signoff/larldo.toml limit --corner ff_105C_1v32` |
+| wake_short | benches/wake_short.sp | benches/wake_short_measure.py | wake_short_current | `signoff sim signoff/larldo.toml wake_short --corner ff_m40C_1v32` |
 | latch | benches/latch.sp | | latch_high, latch_low, latch_delay | `signoff sim signoff/larldo.toml latch --corner ss_m40C_1v20` |
 | dac | benches/dac.sp | benches/dac_measure.py | dac_range, dac_step | `signoff sim signoff/larldo.toml dac --corner ff_105C_1v32` |
 | sar_bench | tb/run_sar_tb.sh larldo_sar_tb failures | | sar_bench | `signoff sim signoff/larldo.toml sar_bench` |
@@ -243,7 +251,8 @@ spacing measure runs on them:
 
 The curves of the datasheet, doc/datasheet.rst, are made one bench at one
 corner a run, each by its own target (curve-psrr, curve-loop, curve-step,
-curve-step-small, curve-noise, curve-dac, curve-boost), and all together
+curve-step-small, curve-noise, curve-dac, curve-boost, curve-short,
+curve-limit), and all together
 in about five minutes by:
 
     make curves
@@ -262,6 +271,11 @@ The real-number model is compared with the transistors at one corner
 (MODEL_CORNER, tt_27C_1v26 unless given) by:
 
     make model
+
+The model bench also sweeps the whole regulator from 63 uS to a 1 Ohm
+load with the code held, gives the model a pass-current ceiling from the
+onset and short of that sweep, and prints the short current of the
+transistors and of the model (short_ma, short_model_ma).
 
 The SAR testbench runs the SAR around the model with the parameters of
 tb/model_tt.args, which the model bench took at tt_27C_1v26 with the core
