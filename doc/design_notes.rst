@@ -580,16 +580,58 @@ at 40 Ohm (loop_limit) measures it. E is its dominant pole. With 0.15 pF
 on E the phase margin at ff_105C_1v32 was 49.5 deg, with 0.3 pF 63.0 deg
 and with 0.6 pF 74.7 deg.
 
-A wake into a short misses its 15 mA. When CAL falls the amplifier pulls
-GATE from VIN to 0.2 V in about 30 ns, and the pass device runs at its
-full drive for about 20 ns before the pull-up catches it. The largest
-20 ns average of the VIN current at ff_m40C_1v32 (wake_short bench) was
-39.4 mA with 0.6 pF on E, 29.8 mA with 0.3 pF, 30.7 mA with 0.3 pF and
-0.15 pF from E to GATE, 21.2 mA with 0.15 pF (phase margin in the limit
-36.7 deg at ff_105C_1v32) and 19.0 mA with 0.03 pF (18.8 deg). The
-capacitor alone cannot reach 15 mA, because the overshoot of GATE comes
-before E has to move. 0.3 pF is committed, and the row stays on the
-pending list. A slower release of the hold device is the next step.
+A wake into a short first missed its 15 mA. When CAL falls the
+amplifier pulls GATE from VIN to 0.2 V in about 30 ns, and the pass
+device runs at its full drive for about 20 ns before the pull-up catches
+it, because E must first fall about 0.5 V from VIN. The largest 20 ns
+average of the VIN current at ff_m40C_1v32 (wake_short bench) is given
+in the table below for each attempt.
+
+.. list-table:: Wake into a 1 Ohm short, ff_m40C_1v32
+   :header-rows: 1
+
+   * - Attempt
+     - Peak (mA)
+     - Phase margin in the limit, ff_105C_1v32 (deg)
+   * - 0.6 pF on E
+     - 39.4
+     - 74.7
+   * - 0.3 pF on E
+     - 29.8
+     - 63.0
+   * - 0.3 pF on E and 0.15 pF from E to GATE
+     - 30.7
+     - 82.9
+   * - 0.07 pF on E
+     - 21.2
+     - 36.7
+   * - 0.01 pF on E
+     - 19.0
+     - 18.8
+   * - 0.3 pF, hold let go over 0.25 us
+     - 24.2
+     - 63.0
+   * - 0.3 pF, hold let go over 1 us
+     - 18.9
+     - 63.0
+   * - 0.3 pF, hold let go over 3 us
+     - 15.7
+     - 63.0
+   * - 0.22 pF, hold let go over 3 us
+     - 15.2
+     - 56.8
+   * - 0.22 pF, hold let go over 3.5 us, threshold 2.6% lower (committed)
+     - 14.6
+     - 56.8
+
+The capacitor alone cannot reach 15 mA, because the overshoot of GATE
+comes before E has to move. The hold device's gate is now fed through
+0.9 MOhm with 4 pF (about 3.5 us), so GATE comes down over about 1.5 us
+and the limit follows it, and a PMOS diode from HOLDB engages the hold
+within about 0.1 us. A normal wake still ends with READY at 12.26 us at
+tt_27C_1v26 and ss_m40C_1v20 (wake bench at 5 mA), because the soft
+start lasts 4 us. The release would reach into READY with a time
+constant above about 4 us.
 
 The shutdown bench found 21.3 uA at ff_m40C_1v32 with the first flag
 stage. With VBN off its bias sink is off, F floated to 0.65 V and the
