@@ -27,7 +27,11 @@ crossover of the Miller loop. A load-step boost compares VOUT with a
 0.25 us copy of itself and drives GATE up or down once the two differ by
 more than about 16 mV, so that the pass device is not cut off when the
 load is released. Its drivers are cut off at rest, and it returns to rest
-after a large event such as a short (sections 6.7 and 6.8). The analog blocks are hand-written SPICE subcircuits on
+after a large event such as a short (sections 6.7 and 6.8). A current
+limit senses the pass current in a replica of one pass-device finger and
+pulls GATE toward VIN above about 9 mA of load, and its flag holds the
+boost at rest while it acts (section 6.9). With EN low the pass device is
+held off and the bias is off (section 6.10). The analog blocks are hand-written SPICE subcircuits on
 the PDK's sg13_lv MOS, rppd resistors and cap_cmim capacitors. ldo_ea,
 ldo_trim_dac and ldo_latch are drawn in Magic. The SAR is synthesisable
 SystemVerilog.
@@ -396,14 +400,14 @@ the loop gain is still above 0 dB (dip_deg).
 6.4 Load steps
 --------------
 
-A step from 0.1 to 5 mA in 20 ns dips VOUT by 30.3 mV at tt_27C_1v26 and
-37.8 mV at ss_m40C_1v20, and the release raises it by 36.6 and 50.7 mV
-(step bench in ``signoff run signoff/larldo.toml``, the runs that ``make
-curve-step`` plots). The second peak of the release is 0.14 and 0.11 of
-the first at those corners, within the own row step_ring (at most 0.25).
-The own rows step_undershoot and step_overshoot (at most 40 mV) are
-missed at ss_m40C_1v20 (the rise) and ss_105C_1v20 (both, 47.3 and
-60.9 mV), and stand on the pending list (section 6.7).
+A step from 0.1 to 5 mA in 20 ns dips VOUT by 31.2 mV at tt_27C_1v26 and
+38.6 mV at ss_m40C_1v20, and the release raises it by 36.8 and 51.3 mV
+(step bench in the fresh-clone run of ``signoff run signoff/larldo.toml``,
+and ``make curve-step`` runs the same bench at those corners). The second peak of the release
+is 0.15 and 0.11 of the first at those corners, within the own row
+step_ring (at most 0.25). The own rows step_undershoot and step_overshoot
+(at most 40 mV) are missed at ss_m40C_1v20 (the rise) and ss_105C_1v20
+(both, 48.4 and 61.3 mV), and stand on the pending list (section 6.7).
 
 .. image:: step.png
 
@@ -515,7 +519,9 @@ The phase margin at ff_105C_1v32, 5 mA, is 58.6 to 59.7 deg over 30 samples
 The curve below shows the large step at ss_105C_1v20, where the step rows
 are worst, with the boost and in a copy of the tree with its instance
 taken out (step bench, ``make curve-boost``, ldo_ea, ldo_trim_dac and
-ldo_latch extracted). The release rises by 86.0 mV and rings with a second peak of
+ldo_latch extracted). It and the figures of this paragraph and the next
+were made before the current limit was added, which raises the dip and
+the rise by 1.1 and 0.4 mV. The release rises by 86.0 mV and rings with a second peak of
 0.27 of the first without the boost, and by 60.9 mV with a second peak of
 0.08 with it. The dip of the load rise is 47.4 and 47.3 mV, because on a
 20 ns edge VOUT first falls by the decap resistance times the load ramp,
@@ -534,81 +540,224 @@ without it, 54.6 deg or more at every corner and both loads.
 ----------------
 
 The short bench holds VOUT to ground through 1 Ohm for 3 us in run mode
-and releases it, with the boost present and no current limit. The pass
-device then carries 29 to 66 mA into 1 Ohm, and the boost's pairs,
-with their gates near VSS, are off. On the release VOUT jumps across the
-decap's resistance toward VIN and returns as the load and the divider
-discharge the decap. The copy has followed VOUT down, so the rise side
-pulls GATE up on the release, at most about 60 uA, against the
-amplifier's own pull-down. The table below gives the time from the release to
-the last entry of VOUT into 1.000 V +-1%, the peak and the lowest VOUT
-after its first return to 0.990 V (short bench in ``signoff run
+and releases it, with the boost and the current limit present. The limit
+holds the VIN current at 11.41 to 12.71 mA, and its flag holds the
+boost at rest. On the release the pass device still carries the limit
+current, so VOUT jumps across the decap's resistance and returns as the
+load and the divider discharge the decap. The table below gives the VIN
+current in the last 0.5 us of the short, the time from the release to the
+last entry of VOUT into 1.000 V +-1%, the peak and the lowest VOUT after
+its first return to 0.990 V (the fresh-clone run of ``signoff run
 signoff/larldo.toml``, ldo_ea, ldo_trim_dac and ldo_latch extracted).
 
-.. list-table:: Release of a 3 us short, short bench
+.. list-table:: Short of 3 us and its release, short bench
    :header-rows: 1
-   :widths: 22 14 18 18 18
+   :widths: 20 10 18 17 15 20
 
    * - Corner
      - load
+     - VIN current in the short (mA)
      - back within 1% (us)
      - peak (mV)
      - lowest after return (mV)
    * - tt_27C_1v26
      - 0.1 mA
-     - 0.082
-     - 1254
-     - 814
+     - 11.98
+     - 0.081
+     - 1250
+     - 837
    * - tt_27C_1v26
      - 5 mA
+     - 11.98
      - 0.057
-     - 1176
-     - 800
+     - 1096
+     - 990
    * - ss_m40C_1v20
      - 0.1 mA
-     - 0.094
-     - 1194
-     - 843
+     - 12.70
+     - 0.108
+     - 1192
+     - 869
    * - ss_m40C_1v20
      - 5 mA
-     - 0.063
-     - 1093
-     - 901
+     - 12.71
+     - 0.071
+     - 1073
+     - 990
    * - ss_105C_1v20
      - 0.1 mA
-     - 0.091
-     - 1193
-     - 845
+     - 11.41
+     - 0.090
+     - 1191
+     - 869
    * - ss_105C_1v20
      - 5 mA
-     - 0.378
-     - 1076
-     - 969
+     - 11.41
+     - 0.074
+     - 1070
+     - 990
    * - ff_m40C_1v32
      - 0.1 mA
-     - 0.084
-     - 1316
-     - 803
+     - 12.68
+     - 0.087
+     - 1310
+     - 817
    * - ff_m40C_1v32
      - 5 mA
-     - 0.044
-     - 1264
-     - 762
+     - 12.68
+     - 0.046
+     - 1119
+     - 990
    * - ff_105C_1v32
      - 0.1 mA
-     - 0.068
-     - 1315
-     - 834
-   * - ff_105C_1v32
-     - 5 mA
-     - 0.047
-     - 1256
+     - 11.42
+     - 0.073
+     - 1305
      - 815
+   * - ff_105C_1v32
+     - 5 mA
+     - 11.42
+     - 0.051
+     - 1075
+     - 990
 
 The curve below shows the release at ss_105C_1v20 and tt_27C_1v26
 (``make curve-short``).
 
 .. image:: short.png
+
+6.9 Current limit
+-----------------
+
+A replica of one pass-device finger (1/40 of the pass device) carries a
+fortieth of the pass current. Its drain is held at VOUT by a PMOS
+cascode whose gate is one diode drop below VOUT, so the replica keeps the
+pass device's ratio in triode at the onset. A fortieth of the replica's
+current is compared with 5.55 uA at node E. Above that threshold E falls
+and a PMOS inside larldo_core pulls GATE toward VIN against the
+amplifier's pull-down, so the limit's loop crosses the GATE wire that the
+loop bench opens. A flag, high while the pull-up acts, drives the
+boost's REST input, so the boost holds its copy at VOUT and keeps both
+drivers off while the limit acts and for 0.1 us after. The hold device of
+the pass gate is let go over about 3.5 us, so that on a wake into a short
+GATE falls slowly enough for the limit to follow.
+
+The table below gives, for each corner, the onset (the load at which VOUT
+has fallen 10 mV under its level at 0.1 mA, limit bench), the VIN current
+into a 1 Ohm short (short bench, 0.1 mA), the largest 20 ns average of
+the VIN current on a wake into the short (wake_short bench) and the phase
+margin of the loop in the limit with 40 Ohm holding VOUT near 0.4 V
+(loop_limit bench, broken on the GATE wire), all from the fresh-clone
+run of ``signoff run signoff/larldo.toml``, ldo_ea, ldo_trim_dac and
+ldo_latch extracted.
+
+.. list-table:: Current limit by corner
+   :header-rows: 1
+   :widths: 20 14 20 26 20
+
+   * - Corner
+     - onset (mA)
+     - VIN current into 1 Ohm (mA)
+     - wake into the short, largest 20 ns average (mA)
+     - phase margin in the limit (deg)
+   * - tt_27C_1v26
+     - 8.98
+     - 11.98
+     - 13.10
+     - 63.6
+   * - ss_m40C_1v20
+     - 9.45
+     - 12.70
+     - 14.40
+     - 71.1
+   * - ss_105C_1v20
+     - 8.66
+     - 11.41
+     - 11.80
+     - 69.7
+   * - ff_m40C_1v32
+     - 9.21
+     - 12.68
+     - 14.56
+     - 58.8
+   * - ff_105C_1v32
+     - 8.57
+     - 11.42
+     - 11.68
+     - 56.6
+
+Over 30 mismatch samples the onset at ff_105C_1v32 spreads from
+7.75 mA up, and the VIN current into 1 Ohm on the limit bench's
+sweep at ss_m40C_1v20 reaches at most 14.03 mA (rows
+limit_onset_mismatch and short_current_mismatch). The limit draws about
+5 uA itself at no load, and its replica a fortieth of the pass current,
+about 6 uA at no load, which the divider sets (iq bench, tt_27C_1v26,
+quiescent 390.06 uA against 379.29 uA before the limit). That is
+10.8 uA in all, against a target of 10 uA.
+
+Over 30 mismatch samples at ff_m40C_1v32 the wake into a short reaches
+13.36 to 16.62 mA, so eight samples pass 15 mA by the overshoot of the
+release (row wake_short_current_mismatch, on the pending list).
+
+The real-number model follows the limit. Its pass current is held under a
+ceiling that runs straight in VOUT from the onset to the 1 Ohm short,
+both read from a load sweep of the whole regulator at the same corner, so
+a resistive overload gives VOUT equal to the ceiling times the load
+resistance, with the VIN current held at the limit. The model bench prints
+the transistors' and the model's short current (11.41 to 12.70 mA, equal
+by construction), and, as an independent point, the model's VOUT on the
+load that brings the transistors' VOUT to 0.5 V: 512 to 525 mV.
+
+The curve below gives VOUT against the current drawn by a resistive load,
+from 0.1 mA to a 1 Ohm short, in run mode with the code held, at the five
+corners (``make curve-limit``, limit bench, schematic with ldo_ea,
+ldo_trim_dac and ldo_latch extracted).
+
+.. image:: limit.png
+
+6.10 Shutdown
+-------------
+
+While EN is low the SAR holds CAL high, so HOLDB holds the pass device
+off, and ldo_bias clamps every mirror. The bench current is stopped with
+EN outside the IP. The table below gives the VIN current of the IP alone
+and VOUT with no load (shutdown bench), and the VIN current 6 to 8 us
+after EN falls in run mode at 5 mA (shutdown_fall bench), from the
+fresh-clone run of ``signoff run signoff/larldo.toml``, ldo_ea,
+ldo_trim_dac and ldo_latch extracted. At
+ff_105C_1v32 most of the current is leakage of the amplifier's second
+stage, and the pass device leaks about 1.4 uA into the divider. The
+analog macro relies on the SAR for this: with CAL low and EN low GATE
+floats and the pass device turns on, which stands on the pending list.
+
+.. list-table:: Shutdown, EN low, no load
+   :header-rows: 1
+   :widths: 22 24 16 38
+
+   * - Corner
+     - VIN current of the IP (uA)
+     - VOUT (mV)
+     - VIN current 6 to 8 us after EN falls at 5 mA (uA)
+   * - tt_27C_1v26
+     - 0.148
+     - 0.0414
+     - 0.434
+   * - ss_m40C_1v20
+     - 0.00141
+     - 0.000307
+     - 0.199
+   * - ss_105C_1v20
+     - 0.453
+     - 0.184
+     - 0.61
+   * - ff_m40C_1v32
+     - 0.0688
+     - 0.0163
+     - 0.469
+   * - ff_105C_1v32
+     - 8.46
+     - 6.44
+     - 8.51
 
 7 Layout
 ========

@@ -633,6 +633,36 @@ tt_27C_1v26 and ss_m40C_1v20 (wake bench at 5 mA), because the soft
 start lasts 4 us. The release would reach into READY with a time
 constant above about 4 us.
 
+With the hold fed through the RC alone, the model bench stopped at
+ss_105C_1v20 and ff_105C_1v32, because the transistors' VOUT still moved
+by 0.154 and 0.114 mV in the last microsecond of the wake. The gate of
+the hold device approaches VIN along the RC's tail, and the hold device's
+leakage into GATE fades with it. XMHR now pulls that gate to VIN once
+HOLDB and SOFTB are both high, and the model bench passes at both
+corners.
+
+The limit was then run with 30 mismatch samples through a short and a
+wake into a short, at the corners where each is largest. On the short
+bench at ss_m40C_1v20 and 5 mA the VIN current in the short spreads from
+11.69 to 14.04 mA and VOUT is back within 1% 0.063 to 0.279 us after the
+removal. On the wake_short bench at ff_m40C_1v32 the largest 20 ns
+average spreads from 13.36 to 16.62 mA (sigma 0.76 mA) against 14.56 mA
+nominal, and the settled current from 11.37 to 14.56 mA. A sample whose
+settled current is high misses 15 mA by the overshoot of the release.
+The row wake_short_current_mismatch holds this and stands on the pending
+list.
+
+With EN low the pass device is held off only through CAL, which the SAR
+holds high while EN is low (rtl/larldo_sar.sv). The shutdown bench with
+CAL forced low found GATE floating and 208 to 290 uA at every corner. A
+change of ldo_calsw was drawn up in a scratch copy: an EN input, HOLDB as
+NOR of CAL and EN low, and the run switch to TAP opened by the same hold,
+since gating HOLDB alone left VREF on TAP and VOUT at 229 to 386 mV. With
+it the CAL-low case drew at most 8.29 uA at every corner, and the wake
+bench at tt_27C_1v26 and ss_m40C_1v20 was unchanged. It was not built,
+because cal, psrr and noise were not run with it, and it stands on the
+pending list.
+
 The shutdown bench found 21.3 uA at ff_m40C_1v32 with the first flag
 stage. With VBN off its bias sink is off, F floated to 0.65 V and the
 first inverter conducted. A keeper (w=0.15u, l=20u) from F to VSS, gated

@@ -260,10 +260,11 @@ from their schematics, unless a row says otherwise.
      - loop.dip_deg printed by tian.py (stretch row loop_dip, 30 deg).
        Divider 5 kOhm and decap resistance about 65 Ohm (R22). Load-step
        boost ldo_boost (doc/design_notes.rst, 1.8 and 1.9)
-     - loop: dip 27.7 deg or more, the stretch row missed at
+     - loop: dip 27.6 deg or more, the stretch row missed at
        ff_m40C_1v32, 0.1 mA. step: ring ratio 0.08 to 0.20, step_ring
-       met. Dip and rise of the large step 47.3 and 60.9 mV at
-       ss_105C_1v20 against the own rows of 40 mV (pending)
+       met. Dip and rise of the large step 48.4 and 61.3 mV at
+       ss_105C_1v20 with the current limit present (47.3 and 60.9 mV
+       before it) against the own rows of 40 mV (pending)
    * - R22
      - Phase margin 46.6 deg at ss_m40C_1v20, 0.1 mA, with no room for
        the coupling of the new blocks to GATE
@@ -273,24 +274,31 @@ from their schematics, unless a row says otherwise.
        boost added and read idle (doc/design_notes.rst, 1.8)
      - loop at every corner and both loads: 55.3 deg or more without
        the boost, 54.6 deg or more with the boost of section 5 present
-       and idle (ss_m40C_1v20, 0.1 mA); gain margin 15.2 dB or more. Met
+       and idle, and 53.2 deg or more with the current limit of section 6
+       present as well (ss_m40C_1v20, 0.1 mA); gain margin 15.2 dB or
+       more. Met
    * - R24
      - Blocks placed at the larldo_analog level would be outside the
        loop bench, which opens the GATE wire between larldo_core and
        ldo_pass
      - Blocks
      - ldo_boost is placed in larldo_core, so its GATE drivers sit on
-       the amplifier's side of the break and its sense pair on VOUT
+       the amplifier's side of the break and its sense pair on VOUT.
+       The limit's pull-up is in larldo_core and its replica in
+       ldo_pass, so the limit's loop crosses the break as well
      - loop at every corner and both loads with the boost present. The
        first boost's idle transconductance cost 8.0 deg at ff_105C_1v32,
        5 mA. The boost of section 5 is cut off at rest and costs none.
-       Met
+       The idle limit costs about 1.4 deg (53.2 against 54.6 deg at
+       ss_m40C_1v20, 0.1 mA). loop_limit opens the limit's own loop on
+       the same wire, 56.6 deg or more. Met
 
 4 Changes to the architecture
 =============================
 
-The amplifier and the output network differ from the plan in the ways
-listed below. R14 to R22 above cover them.
+The amplifier, the output network and the large-signal blocks differ from
+the plan in the ways listed below. R14 to R22 above and R27 to R30 and
+R23, R25 and R28 below cover them.
 
 .. list-table:: Changes to the plan
    :header-rows: 1
@@ -336,6 +344,18 @@ listed below. R14 to R22 above cover them.
        long event (R28), offset and temperature of the threshold (R29)
      - boost with 30 samples at ss_m40C_1v20 and ff_105C_1v32, loop with
        30 samples at ff_105C_1v32, short at every corner
+   * - Current limit ldo_limit in larldo_core, a replica of one pass
+       finger in ldo_pass, port ILIM on both, its flag on the boost's REST
+     - A 1 Ohm short drew 44 to 67 mA with nothing to limit it (R23,
+       R25, R28)
+     - short, limit, loop_limit and wake_short at every corner, limit
+       with 30 samples at ff_105C_1v32 and ss_m40C_1v20, the planted
+       fault limit_replica_tenth
+   * - Hold device of ldo_pass let go over about 3.5 us, VSS pin on
+       ldo_pass for the resistor's body
+     - On a wake into a short GATE fell too fast for the limit (design
+       notes, 1.13)
+     - wake_short and wake at every corner
 
 5 Findings on the load-step boost
 =================================
@@ -412,5 +432,61 @@ schematic, with ldo_ea, ldo_trim_dac and ldo_latch extracted.
        are taken over the first 10 ns of a 4 ns VOUT edge
      - The mismatch rows are met. The pull rows are met in the new
        window, 3.40 and 6.50 uA at worst (ss_105C_1v20). The step rows
-       still miss at ss_105C_1v20 (47.3 and 60.9 mV) and stand on the
-       pending list with the versions recorded in design notes, 1.11
+       still miss at ss_105C_1v20 (47.3 and 60.9 mV, 48.4 and 61.3 mV
+       with the current limit) and stand on the pending list with the
+       versions recorded in design notes, 1.11
+
+6 Findings on the current limit
+===============================
+
+The current limit (ldo_limit, with its replica in ldo_pass) was built
+after the third round, and R23, R25 and R28 were run on it with the boost
+present (doc/design_notes.rst, 1.13). The runs are the fresh-clone run of ``signoff run signoff/larldo.toml``, at all
+five corners with ldo_ea, ldo_trim_dac and ldo_latch extracted.
+
+.. list-table:: Findings R23, R25 and R28 on the limit
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R23
+     - A 1 Ohm short removed at 0.1 mA. The pass device still carries
+       the short current, so VOUT jumps across the decap's resistance
+       toward VIN, and returns as the load and the divider discharge the
+       decap
+     - Minor
+     - Own row short_recovery, at most 1 us at 0.1 and 5 mA, with the
+       peak printed (short_peak)
+     - short bench at every corner and both loads: back within 1% in at
+       most 0.108 us (ss_m40C_1v20 iload=100u), peak 1070 to 1310 mV. The limit
+       holds the current in the short to 12.71 mA at most, but the jump
+       across the decap's 65 Ohm still reaches about VIN at ff. Met
+   * - R25
+     - In a short, and at the end of a wake into a short, a boost that
+       acts while VOUT is away from its level pulls GATE down while the
+       limit pulls it up, and the limit must also source what M8 sinks
+       with D7 near VIN
+     - Margin
+     - The limit's flag drives the boost's REST, so both boost actions
+       are off and its copy is held at VOUT while the limit acts and for
+       0.1 us after. The pull-up (20/0.13 um) overcomes M8's 0.3 mA with
+       E about 0.55 V under VIN
+     - short bench with the boost present: VIN current in the short at
+       most 12.71 mA (ss_m40C_1v20 iload=5m), own row short_current (at most 15 mA).
+       wake_short bench: largest 20 ns average 14.56 mA (ff_m40C_1v32),
+       own row wake_short_current. loop_limit: phase margin in the limit
+       56.6 deg or more (ff_105C_1v32), own row phase_margin_limited
+       (at least 45 deg). Met
+   * - R28
+     - A 1 Ohm short held for 3 us and removed, now with the limit. The
+       boost's copy must not hold the pass device off after the removal
+     - Blocks
+     - The limit's flag on REST holds the copy at VOUT during the short
+       and for 0.1 us after, as well as the boost's own bound drive
+     - short bench at every corner and both loads: back within 1% in at
+       most 0.108 us, lowest VOUT after the first return 815 mV
+       (ff_105C_1v32 iload=100u). Met
