@@ -550,9 +550,13 @@ onset (VOUT 10 mV under its 0.1 mA level) and the VIN current into a
      - 10.99 there
    * - 6
      - level shift at 2 uA with 1 um fingers on both sides, threshold
-       3 uA, 5.7 uA into E (committed)
+       3 uA, 5.7 uA into E
      - 7.97 in 30 samples at ff_105C_1v32
      - 14.35 in 30 samples at ss_m40C_1v20
+   * - 7
+     - 5.55 uA into E, for the wake into a short below (committed)
+     - 8.57 to 9.45, and 7.75 in 30 samples at ff_105C_1v32
+     - 11.41 to 12.70, and 14.03 in 30 samples at ss_m40C_1v20
 
 Version 1 met both targets nominally, but its 1 um replica, its 1 um2
 sense mirror and its 1 uA threshold mirror gave a sigma of 0.6 mA on the
@@ -564,7 +568,9 @@ threshold mirror at l=4u (version 4) moved the threshold by 25% between
 corners against the bias diode at l=2u, and the narrow level-shift and
 threshold devices of version 5 moved the onset by 21% at ss_m40C_1v20. Both
 were taken back. The committed version keeps every mirror at the bias
-diode's length and every matched pair at equal finger widths.
+diode's length and every matched pair at equal finger widths. The
+figures of version 7 are from the fresh-clone run of ``signoff run
+signoff/larldo.toml``.
 
 The limit costs 10.8 uA at no load on the iq bench at tt_27C_1v26
 (390.06 against 379.29 uA), against a target of 10 uA. A run of the iq

@@ -441,8 +441,9 @@ schematic, with ldo_ea, ldo_trim_dac and ldo_latch extracted.
 
 The current limit (ldo_limit, with its replica in ldo_pass) was built
 after the third round, and R23, R25 and R28 were run on it with the boost
-present (doc/design_notes.rst, 1.13). The runs are the fresh-clone run of ``signoff run signoff/larldo.toml``, at all
-five corners with ldo_ea, ldo_trim_dac and ldo_latch extracted.
+present (doc/design_notes.rst, 1.13). The runs are the fresh-clone run
+of ``signoff run signoff/larldo.toml``, at all five corners with ldo_ea,
+ldo_trim_dac and ldo_latch extracted.
 
 .. list-table:: Findings R23, R25 and R28 on the limit
    :header-rows: 1
@@ -462,9 +463,10 @@ five corners with ldo_ea, ldo_trim_dac and ldo_latch extracted.
      - Own row short_recovery, at most 1 us at 0.1 and 5 mA, with the
        peak printed (short_peak)
      - short bench at every corner and both loads: back within 1% in at
-       most 0.108 us (ss_m40C_1v20 iload=100u), peak 1070 to 1310 mV. The limit
-       holds the current in the short to 12.71 mA at most, but the jump
-       across the decap's 65 Ohm still reaches about VIN at ff. Met
+       most 0.108 us (ss_m40C_1v20, 0.1 mA), peak 1070 to 1310 mV,
+       highest at ff_m40C_1v32 and 0.1 mA against 1316 mV without the
+       limit. The limit holds the current in the short to 12.71 mA at
+       most, so the peak is hardly lower. Met
    * - R25
      - In a short, and at the end of a wake into a short, a boost that
        acts while VOUT is away from its level pulls GATE down while the
@@ -476,11 +478,13 @@ five corners with ldo_ea, ldo_trim_dac and ldo_latch extracted.
        0.1 us after. The pull-up (20/0.13 um) overcomes M8's 0.3 mA with
        E about 0.55 V under VIN
      - short bench with the boost present: VIN current in the short at
-       most 12.71 mA (ss_m40C_1v20 iload=5m), own row short_current (at most 15 mA).
-       wake_short bench: largest 20 ns average 14.56 mA (ff_m40C_1v32),
-       own row wake_short_current. loop_limit: phase margin in the limit
-       56.6 deg or more (ff_105C_1v32), own row phase_margin_limited
-       (at least 45 deg). Met
+       most 12.71 mA (ss_m40C_1v20, 5 mA), own row short_current (at
+       most 15 mA). wake_short bench: largest 20 ns average 14.56 mA
+       (ff_m40C_1v32), own row wake_short_current. loop_limit: phase
+       margin in the limit 56.6 deg or more (ff_105C_1v32), own row
+       phase_margin_limited (at least 45 deg). Met at every corner.
+       Over 30 samples at ff_m40C_1v32 the wake reaches 16.62 mA, and
+       the row wake_short_current_mismatch stands on the pending list
    * - R28
      - A 1 Ohm short held for 3 us and removed, now with the limit. The
        boost's copy must not hold the pass device off after the removal
@@ -489,4 +493,4 @@ five corners with ldo_ea, ldo_trim_dac and ldo_latch extracted.
        and for 0.1 us after, as well as the boost's own bound drive
      - short bench at every corner and both loads: back within 1% in at
        most 0.108 us, lowest VOUT after the first return 815 mV
-       (ff_105C_1v32 iload=100u). Met
+       (ff_105C_1v32, 0.1 mA). Met
