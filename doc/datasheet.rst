@@ -70,8 +70,9 @@ The blocks are listed in the table below.
      - error amplifier with Cc and Rc, CB on B, RZ and CZ on GATE
    * - ldo_pass
      - schematic
-     - PMOS pass device (200 um), hold pull-up on HOLDB, weak soft-start
-       pull-up on SOFTB
+     - PMOS pass device (200 um), its current replica (one 5 um
+       finger), hold pull-up on HOLDB let go over about 3.5 us, weak
+       soft-start pull-up on SOFTB
    * - ldo_divider
      - schematic
      - 20 rppd units of 0.25 kOhm, TAP after 18 of them from VSS
@@ -98,6 +99,11 @@ The blocks are listed in the table below.
        VOUT shifted by 16 mV either way in an rppd ladder and drive GATE
        up or down past that threshold. Held at rest in calibration and
        soft start and while REST is high, and for 0.1 us after
+   * - ldo_limit
+     - schematic
+     - current limit: replica drain held at VOUT, a fortieth of the
+       replica's current against 5.55 uA, PMOS pull-up on GATE, flag to
+       the boost's REST
    * - larldo_sar
      - RTL
      - enable synchroniser, settling, 5-bit search and soft start
