@@ -516,15 +516,19 @@ def model_arguments(values, vref, load, offset=0.0, conductance=0.0):
     return lines
 
 
-def run_model(run_dir, root, arguments, name="model", iverilog="iverilog", vvp="vvp"):
-    with open(os.path.join(run_dir, name + ".args"), "w") as handle:
-        handle.write("\n".join(arguments) + "\n")
-    compiled = os.path.join(run_dir, name + ".vvp")
+def compile_model(run_dir, root, iverilog="iverilog"):
+    compiled = os.path.join(run_dir, "model.vvp")
     build = subprocess.run([iverilog, "-g2012", "-Wall", "-s", "larldo_model_tb", "-o", compiled,
                             *[os.path.join(root, source) for source in MODEL_SOURCES]],
                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if build.returncode != 0:
         raise ModelError("iverilog: " + build.stdout.strip())
+    return compiled
+
+
+def run_model(run_dir, compiled, arguments, name="model", vvp="vvp"):
+    with open(os.path.join(run_dir, name + ".args"), "w") as handle:
+        handle.write("\n".join(arguments) + "\n")
     run = subprocess.run([vvp, "-n", compiled, *arguments], cwd=run_dir,
                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     with open(os.path.join(run_dir, name + ".log"), "w") as handle:
@@ -694,10 +698,12 @@ def main(argv=None):
             raise ModelError(f"no folder at {setup['run_dir']}")
 
         values = extract_blocks(setup, vdd, vref, args.load, stdcell, args.ngspice)
-        model = run_model(setup["run_dir"], root, model_arguments(values, vref, args.load))
-        short = run_model(setup["run_dir"], root, model_arguments(values, vref, 0.0, conductance=SHORT_SIEMENS),
+        compiled = compile_model(setup["run_dir"], root)
+        model = run_model(setup["run_dir"], compiled, model_arguments(values, vref, args.load))
+        short = run_model(setup["run_dir"], compiled, model_arguments(values, vref, 0.0, conductance=SHORT_SIEMENS),
                           name="model_short")
-        overload = run_model(setup["run_dir"], root, model_arguments(values, vref, 0.0, conductance=values["overload"]),
+        overload = run_model(setup["run_dir"], compiled,
+                             model_arguments(values, vref, 0.0, conductance=values["overload"]),
                              name="model_overload")
 
         # ngspice lowers the case of the deck, paths included, so the SAR is

@@ -568,7 +568,10 @@ threshold mirror at l=4u (version 4) moved the threshold by 25% between
 corners against the bias diode at l=2u, and the narrow level-shift and
 threshold devices of version 5 moved the onset by 21% at ss_m40C_1v20. Both
 were taken back. The committed version keeps every mirror at the bias
-diode's length and every matched pair at equal finger widths. The
+diode's length, and the level shift (MY against MC) at equal finger
+widths. The sense mirror (5 um fingers against 2 um) and the threshold
+mirror (3 um against 2.8 um) are not, and their narrow-width shift is
+part of the spread between corners. The
 figures of version 7 are from the fresh-clone run of ``signoff run
 signoff/larldo.toml``.
 

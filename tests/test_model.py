@@ -63,7 +63,7 @@ def run_case(tmp_path, load=5e-3, offset=0.0, drop=None, conductance=0.0, limit=
     arguments = [f"+{name}={value:.9e}" for name, value in values.items() if name != drop]
     arguments += [f"+vref={VREF}", f"+iload={load}", f"+gload={conductance}", f"+offset={offset}",
                   "+en_time=1000", "+stop_time=16000", "+average_time=1000"]
-    return values, model.run_model(str(tmp_path), str(ROOT), arguments)
+    return values, model.run_model(str(tmp_path), model.compile_model(str(tmp_path), str(ROOT)), arguments)
 
 
 @pytest.mark.parametrize("load, offset", [(5e-3, 0.0), (100e-6, 0.0), (5e-3, 3e-3), (5e-3, -3e-3)])
