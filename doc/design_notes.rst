@@ -654,7 +654,8 @@ The limit was then run with 30 mismatch samples through a short and a
 wake into a short, at the corners where each is largest. On the short
 bench at ss_m40C_1v20 and 5 mA the VIN current in the short spreads from
 11.69 to 14.04 mA and VOUT is back within 1% 0.063 to 0.279 us after the
-removal. On the wake_short bench at ff_m40C_1v32 the largest 20 ns
+removal, and at 0.1 mA 11.69 to 14.03 mA and 0.097 to 0.274 us (a later
+run of the same bench, after the hold's cut-off in run was added). On the wake_short bench at ff_m40C_1v32 the largest 20 ns
 average spreads from 13.36 to 16.62 mA (sigma 0.76 mA) against 14.56 mA
 nominal, and the settled current from 11.37 to 14.56 mA. A sample whose
 settled current is high misses 15 mA by the overshoot of the release.
