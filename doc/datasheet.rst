@@ -11,9 +11,10 @@ larldo datasheet
 
 larldo is a 1.000 V low-dropout regulator on IHP SG13G2 for the LC VCO of
 a PLL. It runs from the 1.20 to 1.32 V core rail and delivers 0.1 to 5 mA
-into the VCO beside its own 20 pF of decoupling. At power-up it trims its
-own output with a 5-bit current DAC, a StrongARM latch and a SAR, while
-the pass device is held off and both amplifier inputs see the reference.
+into the VCO beside its own 20 pF of decoupling. Each time EN rises it
+trims its own output with a 5-bit current DAC, a StrongARM latch and a
+SAR, while the pass device is held off and both amplifier inputs see the
+reference.
 The loop is then closed through a soft start with the code held.
 
 The error amplifier is a resistively loaded NMOS pair that sets its own
@@ -158,7 +159,8 @@ gives READY to the chip. Every logic pin swings between VSS and VIN.
      - input
      - logic
      - VSS or VIN
-     - enable, high to run, bias held off while low
+     - enable, high to run, bias held off while low, must be low while
+       VIN rises
    * - CLK
      - input
      - logic
@@ -351,7 +353,9 @@ from the first rising edge after EN rises.
      - held
 
 EN clears every flop of the SAR directly, and a two-flop synchroniser
-releases the sequence. STROBE rises on edge 3. Each bit takes two cycles.
+releases the sequence. The SAR has no power-on reset, so EN must be low
+while VIN rises. Each rising edge of EN starts a calibration. STROBE rises
+on edge 3. Each bit takes two cycles.
 The SAR reads CMP on edges 9, 11, 13, 15 and 17, clears the trial bit
 when CMP is high and sets the next one on the same edge, so A and B
 settle for one and a half periods before the latch decides on the

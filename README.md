@@ -6,8 +6,9 @@
 
 larldo is a 1.000 V low-dropout regulator on IHP SG13G2 for the LC VCO of a
 PLL. It runs from the 1.20 to 1.32 V core rail, delivers up to 5 mA beside
-its own 20 pF of decoupling, and trims its own output at power-up with a
-5-bit current DAC, a StrongARM latch and a SAR. It works from -40 to 105 C.
+its own 20 pF of decoupling, and trims its own output each time EN rises
+with a 5-bit current DAC, a StrongARM latch and a SAR. It works from -40 to
+105 C.
 The analog blocks are hand-written SPICE subcircuits on the kit's sg13_lv
 MOS, rppd and cap_cmim devices. The SAR is synthesisable SystemVerilog and
 runs in Icarus inside ngspice (d_cosim) on the whole-circuit bench.
